@@ -1,0 +1,76 @@
+# Flecal whole-circuit calibration bench
+source [file join [file dirname [info script]] .. scripts calmeasure.tcl]
+
+# check what signoff hands over
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
+    if {![info exists env($name)]} {
+        puts stderr "cal: $name is not set; run this bench through signoff"
+        exit 1
+    }
+}
+set root [pwd]
+set folder $env(SIGNOFF_DIR)
+set vdd $env(SIGNOFF_VDD)
+
+# build the sequencer and its cosimulation top
+puts "cal: compiling the sequencer"
+exec iverilog -g2012 -o [file join $folder flecal_cosim.vvp] \
+    [file join $root rtl flecal_seq.sv] [file join $root tests flecal_cosim.sv] 2>@1
+
+# write the deck around the signoff header and cells
+set deck [open [file join $folder cal.cir] w]
+puts $deck "* Flecal calibration at $env(SIGNOFF_CORNER)"
+puts $deck ".include $env(SIGNOFF_HEADER)"
+puts $deck ".include $env(SIGNOFF_NETLIST)"
+puts $deck ".include [file join $root spice flecal.spice]"
+puts $deck ".param tstop=222u"
+puts $deck ".include [file join $root benches cal_circuit.spice]"
+puts $deck ".end"
+close $deck
+
+# run the transient from supply ramp to the last settled code
+puts "cal: running ngspice from the supply ramp through calibration to 16 codes"
+set started [clock milliseconds]
+set failed [catch {exec sh -c "cd '$folder' && exec ngspice -b cal.cir > ngspice.log 2>&1"} message]
+set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+set channel [open [file join $folder ngspice.log] r]
+set log [read $channel]
+close $channel
+foreach line [split $log "\n"] {
+    if {[regexp -nocase {^\s*(error\M|fatal)|timestep too small|simulation\(s\) aborted|unable to open} $line]} {
+        puts stderr "cal: ngspice: [string trim $line]"
+        set failed 1
+    }
+}
+if {$failed} {
+    puts stderr "cal: the simulation failed ($message); see [file join $folder ngspice.log]"
+    exit 1
+}
+puts "cal: ngspice took $seconds s"
+
+# calibration result as the sequencer reported it
+set reported 0
+foreach line [split $log "\n"] {
+    if {[regexp {^\s*(trim_word|offset_steps|word_\d+) = (-?[0-9.]+)\s*$} $line -> name value]} {
+        puts "$name = $value"
+        incr reported
+    }
+}
+if {$reported != 7} {
+    puts stderr "cal: the sequencer reported $reported of 7 results; it never reached ready"
+    exit 1
+}
+
+# settled codes and carry steps
+set levels [calmeasure::levels [calmeasure::read_table [file join $folder cal_table.txt]] $vdd]
+lassign [calmeasure::carry_errors $levels] lsb errors
+foreach code $calmeasure::codes {
+    puts [format "output_%d_v = %.7f" $code [lindex [dict get $levels $code] 0]]
+}
+puts [format "lsb_uv = %.3f" [expr {$lsb * 1e6}]]
+dict for {bit error} $errors {
+    puts [format "carry_error_bit%d_lsb = %.4f" $bit $error]
+}
+puts [format "trim_residue_uv = %.2f" [expr {[lindex [dict get $levels 2048] 1] * 1e6}]]
+puts [format "ngspice_s = %.1f" $seconds]
+puts [format "carry_error_lsb = %.4f" [calmeasure::worst $errors]]

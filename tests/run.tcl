@@ -1,0 +1,68 @@
+# Flecal own tests
+set root [file normalize [file join [file dirname [info script]] ..]]
+cd $root
+set build [file join $root build tests]
+file mkdir $build
+set passed 0
+set failed 0
+set misses {}
+
+proc count {name ok {detail ""}} {
+    global passed failed misses
+    if {$ok} {
+        incr passed
+        puts "ok   $name"
+    } else {
+        incr failed
+        lappend misses $name
+        puts "FAIL $name $detail"
+    }
+}
+
+# run a command and return its status and output
+proc run {args} {
+    set status [catch {exec {*}$args 2>@1} output]
+    return [list $status $output]
+}
+
+# measurement code
+puts "tests: calibration figures"
+lassign [run tclsh [file join $root tests test_calmeasure.tcl]] status output
+puts [join [lsearch -all -inline -not -regexp [split $output "\n"] {^tally}] "\n"]
+if {[regexp {tally: (\d+) (\d+)} $output -> good bad]} {
+    incr passed $good
+    incr failed $bad
+    if {$status != 0 && $bad == 0} {
+        count "calmeasure exit status" 0 "exited with $status"
+    }
+} else {
+    count "calmeasure tests ran" 0 "no tally"
+}
+
+# sequencer against a behavioural DAC, without and with tracking
+foreach tracking {0 16} {
+    puts "tests: sequencer with M = $tracking"
+    set image [file join $build seq_tb_$tracking.vvp]
+    lassign [run iverilog -g2012 -P seq_tb.M=$tracking -o $image rtl/flecal_seq.sv tests/seq_tb.sv] status output
+    if {$status != 0} {
+        count "sequencer M=$tracking compiles" 0 $output
+        continue
+    }
+    lassign [run vvp -n $image] status output
+    set checks 0
+    foreach line [split $output "\n"] {
+        if {[regexp {^(ok  |FAIL) (.*)$} $line -> verdict what]} {
+            count "sequencer M=$tracking: $what" [expr {$verdict eq "ok  "}]
+            incr checks
+        }
+    }
+    count "sequencer M=$tracking finished its checks" [expr {$status == 0 && $checks == 10}] "status $status, $checks checks"
+}
+
+# sequencer synthesises
+puts "tests: sequencer synthesis"
+lassign [run yosys -q -p "read_slang rtl/flecal_seq.sv; synth -top flecal_seq; check -assert; stat" ] status output
+count "sequencer synthesises with no latch or check warning" [expr {$status == 0 && ![string match -nocase "*latch*" $output]}] [string range $output 0 500]
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
