@@ -3,7 +3,7 @@
 SIGNOFF ?= signoff
 CONFIG  := signoff/flecal.toml
 
-.PHONY: all cal test check rtl clean
+.PHONY: all cal test check rtl clean plots
 
 # typical whole-circuit calibration: carries, words and settled codes
 all: cal
@@ -26,3 +26,7 @@ check: test
 
 clean:
 	rm -rf build
+
+# datasheet plots from the last typical runs (needs gnuplot)
+plots:
+	gnuplot doc/plots/plots.gp

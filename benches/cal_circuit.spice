@@ -8,14 +8,11 @@ rreference vcm_source vcm 1k
 ireference vdd ibias pwl(0 0 1u 10u)
 
 * clock, and reset released after the supply
-* The sequencer's clock stays in the logic domain, so its edges set no analog breakpoints.
-vclock_control clock_control 0 0.5
-aclock clock_control clock osc
-.model osc d_osc(cntl_array=[0 1] freq_array=[4e6 4e6] duty_cycle=0.5 init_phase=180)
+vclock clock_source 0 pulse(0 {vdd} 125n 0.2n 0.2n 124.8n 250n)
 vreset reset_source 0 pwl(0 0 4u 0 4.0002u {vdd})
 
 * sequencer in Icarus
-abridge_in [reset_source dout] [rst_n comp] to_digital
+abridge_in [clock_source reset_source dout] [clock rst_n comp] to_digital
 .model to_digital adc_bridge(in_low={vdd/2} in_high={vdd/2})
 acosim [clock rst_n comp]
 + [d_b11 d_b10 d_b9 d_b8 d_b7 d_b6 d_b5 d_b4 d_b3 d_b2 d_b1 d_b0 d_term

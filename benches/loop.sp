@@ -40,6 +40,9 @@ vsupply vdd 0 {vdd}
 vhigh logic_high 0 {vdd}
 vreference vcm_source 0 0.55
 
+* The comparator is held in its store phase, so that none of its nodes floats in the
+* operating point. Its input capacitors then load the outputs to the reset level.
+
 * code 0
 rreference0 vcm_source c0_vcm 1k
 ireference0 vdd c0_ibias 10u
@@ -81,7 +84,7 @@ rc0_t6 0 c0_t6 1k
 rc0_t7 0 c0_t7 1k
 rc0_t8 logic_high c0_t8 1k
 rc0_sense 0 c0_sense 1k
-rc0_store 0 c0_store 1k
+rc0_store logic_high c0_store 1k
 rc0_swap 0 c0_swap 1k
 rc0_strobe 0 c0_strobe 1k
 xload_c0_p c0_out_p 0 cap_cmim w=57.7u l=57.7u
@@ -128,7 +131,7 @@ rc1_t6 0 c1_t6 1k
 rc1_t7 0 c1_t7 1k
 rc1_t8 logic_high c1_t8 1k
 rc1_sense 0 c1_sense 1k
-rc1_store 0 c1_store 1k
+rc1_store logic_high c1_store 1k
 rc1_swap 0 c1_swap 1k
 rc1_strobe 0 c1_strobe 1k
 xload_c1_p c1_out_p 0 cap_cmim w=57.7u l=57.7u
@@ -175,7 +178,7 @@ rc2_t6 0 c2_t6 1k
 rc2_t7 0 c2_t7 1k
 rc2_t8 logic_high c2_t8 1k
 rc2_sense 0 c2_sense 1k
-rc2_store 0 c2_store 1k
+rc2_store logic_high c2_store 1k
 rc2_swap 0 c2_swap 1k
 rc2_strobe 0 c2_strobe 1k
 xload_c2_p c2_out_p 0 cap_cmim w=57.7u l=57.7u

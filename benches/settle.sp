@@ -84,5 +84,9 @@ if settle_down_us gt worst
   let worst = settle_down_us
 end
 echo "settle_us = $&worst"
+
+* keep the step for the datasheet plot
+linearize vd
+wrdata settle_wave.txt vd
 .endc
 .end

@@ -32,9 +32,10 @@ module flecal_seq #(
     localparam logic [8:0]  TRIM_ZERO = 9'd256;
     localparam int          CLIP      = 320;
 
-    // one comparison: store, compare, then one clock of strobe in state A
+    // one comparison: store in state B, one guard clock, compare in state A, then the strobe
     localparam int STORE_CLOCKS   = 4;
     localparam int EXTRA_CLOCKS   = 8;
+    localparam int GUARD_CLOCKS   = 1;
     localparam int COMPARE_CLOCKS = 4;
 
     typedef enum logic [1:0] {WAITING, SEARCHING, READY} stage_t;
@@ -57,10 +58,12 @@ module flecal_seq #(
     logic [11:0] data_reg, data_reg_n;
 
     // comparison timing of the present and the next state
-    logic [4:0] last_tick, compare_tick_n, last_tick_n;
-    assign last_tick      = first ? 5'(STORE_CLOCKS + EXTRA_CLOCKS + COMPARE_CLOCKS)
-                                  : 5'(STORE_CLOCKS + COMPARE_CLOCKS);
-    assign compare_tick_n = first_n ? 5'(STORE_CLOCKS + EXTRA_CLOCKS) : 5'(STORE_CLOCKS);
+    // The guard clock lets the comparator's sampling switches open before the code moves.
+    logic [4:0] last_tick, store_end_n, compare_tick_n, last_tick_n;
+    assign last_tick      = first ? 5'(STORE_CLOCKS + EXTRA_CLOCKS + GUARD_CLOCKS + COMPARE_CLOCKS)
+                                  : 5'(STORE_CLOCKS + GUARD_CLOCKS + COMPARE_CLOCKS);
+    assign store_end_n    = first_n ? 5'(STORE_CLOCKS + EXTRA_CLOCKS) : 5'(STORE_CLOCKS);
+    assign compare_tick_n = store_end_n + 5'(GUARD_CLOCKS);
     assign last_tick_n    = compare_tick_n + 5'(COMPARE_CLOCKS);
 
     // the decision of the comparison under way
@@ -232,7 +235,7 @@ module flecal_seq #(
 
         case (stage_n)
             SEARCHING: begin
-                store_n  = !phase_a;
+                store_n  = tick_n < store_end_n;
                 strobe_n = (tick_n == last_tick_n);
                 if (search_n <= TRIM_SECOND) begin
                     sense_n = 1'b1;

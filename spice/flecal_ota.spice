@@ -123,16 +123,13 @@ Xpcms pcm pcm vdd vdd sg13_lv_pmos w=5u l=1u as=1.5p ad=1.5p ps=10.6u pd=10.6u
 Xpcmm cmz pcm vdd vdd sg13_lv_pmos w=5u l=1u as=1.5p ad=1.5p ps=10.6u pd=10.6u
 Xncmz cmz cmz vss vss sg13_lv_nmos w=5u l=1u as=1.5p ad=1.5p ps=10.6u pd=10.6u  $ output nmos mirror this 5 uA
 
-* offset trim reference, about 18 nA per unit device
-Xntrsnk0 ntr0 ibias vss vss sg13_lv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-Xntrsnk1 ntr1 ibias ntr0 vss sg13_lv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-Xntrsnk2 ntr2 ibias ntr1 vss sg13_lv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-Xntrsnk3 ntr3 ibias ntr2 vss sg13_lv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-Xntrsnk4 ntr4 ibias ntr3 vss sg13_lv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-Xntrsnk5 ntr5 ibias ntr4 vss sg13_lv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-Xntrsnk6 ntr6 ibias ntr5 vss sg13_lv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-Xntrsnk7 vtr ibias ntr6 vss sg13_lv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-Xptref vtr vtr vdd vdd sg13_lv_pmos w=3.5u l=10u as=1.05p ad=1.05p ps=7.6u pd=7.6u  $ sets about 10 uV per trim step
+* offset trim reference
+* The reference runs at 1 uA into a 16-finger diode, so that the 77 unit gates on vtr
+* (about 9 pF) settle within the 12 us power-up wait. At 60 nA it took over 100 us and
+* moved the output common mode through the whole calibration. Unit currents stay as before.
+Xntrsnk0 vtr ibias vss vss sg13_lv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+Xntrsnk1 vtr ibias vss vss sg13_lv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+Xptref vtr vtr vdd vdd sg13_lv_pmos w=56u l=10u ng=16 as=16.8p ad=16.8p ps=112.6u pd=112.6u  $ 16 times the unit ratio of the trim units
 
 * trim bits, binary units steered into the folded nodes
 * bit 0

@@ -80,8 +80,10 @@ The ports of the top subcircuit `flecal` are listed below. Digital inputs swing 
 ## Calibration
 
 After rst_n rises the sequencer waits 12 us for the OTA, then runs these searches. One
-comparison takes 8 clocks: 1 us of store phase in state B, then a compare phase in state A
-with the strobe in its last clock. The first comparison of a search gets 2 us more.
+comparison takes 10 clocks: 1 us of store phase in state B, one guard clock in which the
+comparator has stopped sampling and the code has not moved yet, 1 us of compare phase in
+state A, then one clock of strobe, still in state A. The first comparison of a search gets
+2 us more of store phase.
 
 | Search | State B | State A | Result |
 |---|---|---|---|

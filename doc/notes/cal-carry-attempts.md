@@ -1,0 +1,17 @@
+# Calibrated carry steps at the typical corner
+
+The carry_step_typical row (worst calibrated carry step within 0.5 LSB, two mismatch seeds,
+tt) was missed in the first whole-circuit runs. Each attempt below is a `cal` run at tt with
+seeds 1 and 2, on the schematic.
+
+1. First run, 8-clock comparison with the strobe 0.75 us after the code change: worst
+   0.93 LSB (bits 10 and 11 from 0.53 to 0.93 LSB, the same sign in both seeds). The
+   differential output was still ringing at the strobe, because the differential phase
+   margin at code 0 was 43 degrees with 2 pF of switch capacitance on each summing node.
+   Fix: lead capacitors across Rf (margin 68 degrees at code 0) and the strobe moved after a
+   full 1 us compare phase.
+2. Second run: worst 1.00 LSB, errors growing with the bit (0.06, 0.15, 0.40, 0.66 and 1.00
+   LSB for bits 7 to 11) and equal in both seeds. The store phase ended on the same clock
+   edge that moved the code, so the comparator's sampling switches opened while the carry
+   glitch (12 to 30 mV on the output) had already started. Fix: one guard clock between the
+   end of the store phase and the move to state A.
