@@ -31,10 +31,11 @@ Findings of the first review
        each leg by about 0.7 LSB per 0.1 mV, up to several LSB of DNL at the slow corner.
      - Serious
      - Every switch is built from identical 0.3/0.13 um fingers, one for bit 0 and the
-       termination, doubling with each bit. The unit of 5 um2 that the plan named leaks more
-       gate current than bit 0 carries at the fast corner (doc/notes), so the finger scaling
-       keeps both on-resistance and leakage in proportion to the leg current. Drops are
-       equal to 0.1 uV at tt and slow without mismatch.
+       termination, doubling with each bit. The unit of 5 um2 that the plan named leaks
+       0.5 nA of gate current at tt and 5.6 nA at fast, more than the 3.5 nA that bit 0
+       carries, so the finger scaling keeps both on-resistance and leakage in proportion to
+       the leg current. Drops are equal to 0.1 uV at tt and slow without mismatch. This
+       departs from the plan's unit of 5 um2.
      - Block deck ``benches/blocks/ladder_dc.sp`` (tt and slow, schematic) and ``cal`` at two
        seeds. No mismatch run of the drops yet. The model's DNL row is not built yet.
    * - R3
@@ -104,8 +105,10 @@ Cases of the second reading
      - The comparator reads the summing nodes during the trim search (``sense``), with the
        inputs swapped between store and compare. The search runs in both swap orders and
        the two words are averaged, which cancels the comparator's own offset.
-     - ``cal`` prints ``trim_residue_uv``. ``tests/seq_tb.sv`` checks the averaged trim word
-       against a known offset.
+     - ``benches/blocks/ladder_rf.sp`` at seeds 1 and 2 (tt, schematic) shows the case: an
+       output-based trim would leave -25 and +51 uV between the virtual grounds. The own
+       row ``trim_residue`` holds the new search within +-15 uV at every corner (``cal``). ``tests/seq_tb.sv`` checks the averaged
+       trim word against a known offset.
    * - C2
      - Mismatch of the CMFB sense resistors makes the sensed common mode follow the
        differential output, which moves V(sum) and bows the transfer curve by about
@@ -113,18 +116,23 @@ Cases of the second reading
      - Serious
      - Each sense resistor is 20 units of 5 x 100 um (10,000 um2). Sense-resistor and Rf
        mismatch must be parameters of the model and lines of the INL budget.
-     - The model and its INL row are not built yet.
+     - Not built yet: the model and its INL row. The case stands in the pending list.
    * - C3
-     - The 2560 um sub-ladder strips carry about 0.36 pF each to the substrate, which may
-       hold charge after a full-scale step and spoil settling.
-     - Moderate
+     - The 2560 um sub-ladder strips carry about 0.36 pF each to the substrate, which hold
+       charge after a full-scale step and spoil settling.
+     - Serious
      - The kit's rppd model carries that capacitance to its bulk pin (358.6 fF per unit in
-       ``benches/blocks/subladder_settle.sp``), so the schematic of the sub-ladder includes it.
-     - ``settle`` with the sub-ladder in the circuit.
+       ``benches/blocks/ladder_unit.sp``), so the schematic includes it. With 1 x 2560 um
+       units ``settle`` gave 3.6 us at tt, with a tail of about 0.7 us holding 1% of the
+       step. The sub-ladder unit is now 0.5 x 1280 um, the same R with a third of the
+       capacitance. Together with the lead capacitors across Rf and the faster trim
+       reference, ``settle`` gives 2.00 us at tt.
+     - ``settle`` with the sub-ladder in the circuit, at every corner.
    * - C4
      - A code loaded before ready rises has no defined result, and a host's only write can
        be lost.
      - Moderate
      - The data register captures every load, during calibration too. When ready rises the
        last loaded code, or 2048 if none, is applied with its correction.
-     - ``tests/seq_tb.sv`` checks both cases in the own tests.
+     - ``tests/seq_tb.sv`` checks both cases, in the own tests and in the own row
+       ``load_before_ready`` (bench ``seq_cases``).

@@ -19,6 +19,15 @@ proc mos {name drain gate source fingers} {
     return "$name $drain $gate $source vss sg13_lv_nmos w=${width}u l=$switch_length ng=$fingers as=$area ad=$area ps=$perimeter pd=$perimeter"
 }
 
+# Write one netlist into spice/
+proc write_netlist {name lines} {
+    global root
+    set file [open [file join $root spice $name.spice] w]
+    puts $file [join $lines \n]
+    close $file
+    puts "wrote spice/$name.spice"
+}
+
 # One R: three parallel strings of three units
 proc resistor_r {lines_var name from to unit} {
     upvar $lines_var lines
@@ -119,10 +128,7 @@ for {set bit 0} {$bit <= 12} {incr bit} {
 }
 lappend lines ".ends flecal_ladder"
 
-set file [open [file join $root spice flecal_ladder.spice] w]
-puts $file [join $lines \n]
-close $file
-puts "wrote spice/flecal_ladder.spice"
+write_netlist flecal_ladder $lines
 
 # sub-ladder
 set lines {}
@@ -172,7 +178,4 @@ for {set bit 0} {$bit < 10} {incr bit} {
 }
 lappend lines ".ends flecal_subladder"
 
-set file [open [file join $root spice flecal_subladder.spice] w]
-puts $file [join $lines \n]
-close $file
-puts "wrote spice/flecal_subladder.spice"
+write_netlist flecal_subladder $lines

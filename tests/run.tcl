@@ -59,6 +59,22 @@ foreach tracking {0 16} {
     count "sequencer M=$tracking finished its checks" [expr {$status == 0 && $checks == 10}] "status $status, $checks checks"
 }
 
+# generated ladder netlists match their generator
+puts "tests: ladder netlists against scripts/gen_ladder.tcl"
+set committed {}
+foreach name {flecal_ladder flecal_subladder} {
+    set channel [open [file join $root spice $name.spice] r]
+    dict set committed $name [read $channel]
+    close $channel
+}
+lassign [run tclsh [file join $root scripts gen_ladder.tcl]] status output
+foreach name {flecal_ladder flecal_subladder} {
+    set channel [open [file join $root spice $name.spice] r]
+    set fresh [read $channel]
+    close $channel
+    count "$name.spice is what the generator writes" [expr {$status == 0 && $fresh eq [dict get $committed $name]}] $output
+}
+
 # sequencer synthesises
 puts "tests: sequencer synthesis"
 lassign [run yosys -q -p "read_slang rtl/flecal_seq.sv; synth -top flecal_seq; check -assert; stat" ] status output

@@ -25,11 +25,30 @@ a correction word for each. In operation the words of the active bits are summed
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) and names the run that
-made it. Runs at the typical corner are `signoff sim signoff/flecal.toml BENCH --corner tt`
-unless the row says otherwise.
+Every figure below comes from the schematic, because no block is drawn yet, and names the
+bench that made it.
 
-RESULTS_TABLE
+The corner runs are those of one `signoff run signoff/flecal.toml` on a clean clone
+(tt: 1.2 V, 27 C; slow: ss, 1.08 V, -40 C; fast: ff, 1.32 V, 85 C). Rows with seeds draw
+the kit's mismatch at fixed seeds 1, 2 and so on.
+
+| Figure | Limit | tt | slow | fast | Bench | Status |
+|---|---|---|---|---|---|---|
+| Calibrated carry step error, worst of bits 7 to 11 | 0.5 LSB | 0.88, 1.00 (seeds 1, 2) | 1.31, 1.45 | 0.13, 0.07 | cal | missed at tt and slow |
+| Voltage between the summing nodes after the trim | +-15 uV | -6.0, -3.1 uV | -5.5, -7.1 uV | +7.6, -8.1 uV | cal | met (own row) |
+| Full-scale settling to 0.5 LSB, 5 pF per side | 2 us | 2.00 us | 2.20 us | 1.81 us | settle | missed at slow |
+| Differential phase margin, worst of codes 0, 2048, 4095 | 60 deg | 68.1 deg | not measured | 63.9 deg | loop | slow does not converge |
+| Common-mode phase margin, worst of the three codes | 60 deg | 76.2 deg | not measured | 75.7 deg | loop | slow does not converge |
+| OTA open-loop DC gain | 90 dB (plan) | 92.9 dB | not measured | 88.1 dB | loop | printed |
+| Start-up from outputs at vdd and at vss | 10 us | 0.22 us | 0.68 us | 0.17 us | startup | met |
+| Supply power, comparator running | 1.2 mW | 0.41 mW | | | power | met |
+| Comparator offset after storage, worst of 10 seeds | 100 uV | 75.5 uV | 46.5 uV | 270.5 uV | comp_offset | missed at fast |
+| Comparator offset before storage, worst of 10 seeds | printed | 2390 uV | 2358 uV | 2421 uV | comp_offset | printed |
+| Comparator input noise, .noise estimate with kT/C | 40 uV (stretch) | 71.6 uV | | | comp_noise | missed |
+
+The end-point LSB of the typical run with seed 1 is 237.0 uV. The model rows (INL, DNL,
+SNDR and the model's agreement with the transistors), the sequencer's bench and flow, and
+the drawn ladder are not built yet.
 
 Rows that are not met, and parts that are not built yet, are listed in `signoff/pending`.
 
@@ -108,6 +127,7 @@ reltol 1e-5 and vntol 1e-7, because one search step is 30 uV.
 | Bench | Kind | Figures |
 |---|---|---|
 | cal | command, d_cosim | carry_error_lsb, each carry's error, each word, trim_residue_uv |
+| seq_cases | command, Icarus | failures of the sequencer against a behavioural DAC |
 | settle | deck | settle_us |
 | loop | deck | pm_dm_deg, pm_cm_deg, dc_gain_db |
 | startup | deck | settle_us |

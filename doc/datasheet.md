@@ -31,7 +31,25 @@ full scale is about +-0.48 V, and the LSB is the end-point LSB of the run, (V(40
 
 ## Results
 
-TYPICAL_TABLE
+The figures come from one `signoff run signoff/flecal.toml` on a clean clone, at tt (1.2 V,
+27 C), slow (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, 85 C).
+
+| Parameter | Limit | tt | slow | fast | Bench |
+|---|---|---|---|---|---|
+| Calibrated carry step error, worst of bits 7 to 11, seeds 1 and 2 | 0.5 LSB | 0.88, 1.00 LSB | 1.31, 1.45 LSB | 0.13, 0.07 LSB | cal |
+| Voltage between the summing nodes after the trim, seeds 1 and 2 | +-15 uV | -6.0, -3.1 uV | -5.5, -7.1 uV | +7.6, -8.1 uV | cal |
+| Full-scale settling to 0.5 LSB, 5 pF per side | 2 us | 2.00 us | 2.20 us | 1.81 us | settle |
+| Differential phase margin, worst of codes 0, 2048, 4095 | 60 deg | 68.1 deg | not converged | 63.9 deg | loop |
+| Common-mode phase margin | 60 deg | 76.2 deg | not converged | 75.7 deg | loop |
+| OTA open-loop DC gain | | 92.9 dB | not converged | 88.1 dB | loop |
+| Start-up, outputs within 5 mV, from either rail | 10 us | 0.22 us | 0.68 us | 0.17 us | startup |
+| Supply power, comparator running | 1.2 mW | 0.41 mW | | | power |
+| Comparator offset after storage, worst of 10 seeds | 100 uV | 75.5 uV | 46.5 uV | 270.5 uV | comp_offset |
+| Comparator input noise, .noise estimate with kT/C | 40 uV | 71.6 uV | | | comp_noise |
+
+The calibrated carry steps, settling at slow, the comparator offset at fast and the
+comparator noise do not meet their limits yet. The INL, DNL and SNDR rows need the
+real-number model, which is not built yet.
 
 ## Calibration sequence
 

@@ -15,3 +15,13 @@ seeds 1 and 2, on the schematic.
    edge that moved the code, so the comparator's sampling switches opened while the carry
    glitch (12 to 30 mV on the output) had already started. Fix: one guard clock between the
    end of the store phase and the move to state A.
+3. Third run, with the guard clock, as part of one `signoff run` on a clean clone: worst
+   1.00 LSB at tt with exactly the same words as before (trim 284, words 0, 1, 2, 9 and 27
+   at seed 1), 1.45 LSB at slow and 0.13 LSB at fast. The sampling race was therefore not
+   the cause. The error tracks the speed of the corner, so the output, or the comparator's
+   preamplifier recovering from the carry glitch (12 to 30 mV at its input, with a gain near
+   100 and a bandwidth under 1 MHz), is not settled 1 us after each code change.
+
+The row stays in the pending list. The next step is to measure the comparator's recovery
+from the carry glitch in a block deck, and to try longer store and compare phases, which
+cost simulation time in proportion.
