@@ -22,6 +22,13 @@ seeds 1 and 2, on the schematic.
    preamplifier recovering from the carry glitch (12 to 30 mV at its input, with a gain near
    100 and a bandwidth under 1 MHz), is not settled 1 us after each code change.
 
-The row stays in the pending list. The next step is to measure the comparator's recovery
-from the carry glitch in a block deck, and to try longer store and compare phases, which
-cost simulation time in proportion.
+A trial that is not part of the product doubled the store and compare phases (8 clocks
+each, 18 clocks per comparison) and ran `cal` at tt with seed 1 only, outside signoff. The
+worst carry step fell from 0.88 to 0.09 LSB (bits 7 to 11: -0.09, -0.05, 0.00, -0.04 and
+-0.07 LSB), and word 11 from 27 to 4. This confirms that the comparisons were not settled.
+The trial was not adopted yet, because it lengthens every cal run by about 80% and it was
+not run at seed 2 or at the other corners.
+
+The row stays in the pending list. The next step is to adopt longer comparison phases, or a
+faster recovery of the comparator and the OTA from the carry glitch, and to run both seeds
+at every corner.
