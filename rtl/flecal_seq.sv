@@ -219,8 +219,12 @@ module flecal_seq #(
     assign term_10 = (corrected_code[10] && calibrated[3]) ? 12'($signed(words_n[27:21])) : 12'sd0;
     assign term_11 = (corrected_code[11] && calibrated[4]) ? 12'($signed(words_n[34:28])) : 12'sd0;
     assign total   = term_7 + term_8 + term_9 + term_10 + term_11;
-    assign clipped = (total > 12'sd320) ? 12'sd320 : (total < -12'sd320) ? -12'sd320 : total;
-    assign corrected = 10'(12'sd512 + clipped);
+    assign clipped = (total > 12'(CLIP)) ? 12'(CLIP) : (total < -12'(CLIP)) ? -12'(CLIP) : total;
+    assign corrected = 10'($signed({2'b0, SUB_ZERO}) + clipped);
+
+    // sub-ladder word of a trial, offset-binary around zero correction
+    logic [9:0] trial_sub;
+    assign trial_sub = 10'(SUB_ZERO + 10'(trial_n) - 10'd64);
 
     always_comb begin
         bits_n   = MID_CODE;
@@ -243,14 +247,14 @@ module flecal_seq #(
                     swap_n  = (search_n == TRIM_FIRST) ? !phase_a : phase_a;
                 end else if (search_n == OFFSET) begin
                     if (phase_a)
-                        sub_n = 10'(SUB_ZERO + 10'(trial_n) - 10'd64);
+                        sub_n = trial_sub;
                 end else if (!phase_a) begin
                     bits_n = code_b;
                     term_n = 1'b1;
                     sub_n  = corrected;
                 end else begin
                     bits_n = code_b + 12'd1;
-                    sub_n  = 10'(SUB_ZERO + 10'(trial_n) - 10'd64);
+                    sub_n  = trial_sub;
                 end
             end
 
