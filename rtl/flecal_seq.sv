@@ -108,6 +108,12 @@ module flecal_seq #(
     assign carry_half = $signed({1'b0, half_result}) - $signed({1'b0, half_offset});
     assign carry_word = (carry_half + 12'sd1) >>> 1;
 
+    // the trim word is the mean of both orders, held at its top instead of wrapping
+    logic [11:0] trim_mean;
+    logic [8:0]  trim_held;
+    assign trim_mean = (12'(half_trim) + 12'(half_result) + 12'd2) >> 2;
+    assign trim_held = (trim_mean > 12'd511) ? 9'd511 : trim_mean[8:0];
+
     // stored words saturate instead of wrapping
     logic [6:0] saturated;
     assign saturated = (carry_word > 12'sd63)   ? 7'd63
@@ -160,7 +166,7 @@ module flecal_seq #(
                     if (search_done) begin
                         case (search)
                             TRIM_FIRST:  half_trim_n = half_result;
-                            TRIM_SECOND: trim_word_n = 9'((12'(half_trim) + 12'(half_result) + 12'd2) >> 2);
+                            TRIM_SECOND: trim_word_n = trim_held;
                             OFFSET:      half_offset_n = half_result;
                             3'd3:        words_n[6:0]   = saturated;
                             3'd4:        words_n[13:7]  = saturated;

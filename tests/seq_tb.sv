@@ -110,6 +110,22 @@ module seq_tb;
         // the search itself stops at -64 steps, and the offset word moves that end
         check("word 11 at the low end of its range", real'($signed(dut.words[28 +: 7])), -62.0, 2.0);
 
+        // an OTA offset beyond the trim range leaves the trim word at its end
+        bit_error[10] = -0.4;
+        bit_error[11] = 1.7;
+        ota_offset_uv = 4000.0;
+        rst_n = 0;
+        #1000 rst_n = 1;
+        wait (ready);
+        @(negedge clk);
+        check("trim word at its top for a large positive offset", real'(trim), 511.0, 0.0);
+        ota_offset_uv = -4000.0;
+        rst_n = 0;
+        #1000 rst_n = 1;
+        wait (ready);
+        @(negedge clk);
+        check("trim word at its bottom for a large negative offset", real'(trim), 0.0, 1.0);
+
         $display("failures = %0d", failures);
         $finish;
     end
