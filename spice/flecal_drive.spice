@@ -1,32 +1,21 @@
 * Flecal leg driver
-.subckt flecal_drive in g_p g_n vdd vss
+.subckt flecal_drive in g_p g_n vdd vss size=1
 
-* input inverter
-xinvp in_b in vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xinvn in_b in vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+* Every width scales with size, the leg's switch fingers over 64, so that all legs' gates move
+* with the same edges.
 
-* cross-coupled NAND pair
-* Each NAND waits for the other side's buffered gate to be high before it lets its own
-* gate fall, so both legs' switches overlap on every edge and the leg never floats.
-xnandp1 set_p in_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xnandp2 set_p g_n vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xnandp3 set_p in_b mid_p vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xnandp4 mid_p g_n vss vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xnandn1 set_n in vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xnandn2 set_n g_p vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xnandn3 set_n in mid_n vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xnandn4 mid_n g_p vss vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* input complement
+xinvp in_b in vdd vdd sg13_lv_pmos w={0.6u*size} l=0.13u as={0.18p*size} ad={0.18p*size} ps={1.2u*size+0.6u} pd={1.2u*size+0.6u}
+xinvn in_b in vss vss sg13_lv_nmos w={0.3u*size} l=0.13u as={0.09p*size} ad={0.09p*size} ps={0.6u*size+0.6u} pd={0.6u*size+0.6u}
 
-* g_p buffer
-xbufp1p drv_p set_p vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xbufp1n drv_p set_p vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-* 1.3 pF of switch gate on bit 11
-xbufp2p g_p drv_p vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xbufp2n g_p drv_p vss vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-
-* g_n buffer
-xbufn1p drv_n set_n vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xbufn1n drv_n set_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xbufn2p g_n drv_n vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xbufn2n g_n drv_n vss vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+* cross-coupled NANDs drive the switch gates
+* A gate falls only once the other side's gate is high, so the leg never floats.
+xnandp1 g_p in_b vdd vdd sg13_lv_pmos w={1u*size} l=0.13u as={0.3p*size} ad={0.3p*size} ps={2u*size+0.6u} pd={2u*size+0.6u}
+xnandp2 g_p g_n vdd vdd sg13_lv_pmos w={1u*size} l=0.13u as={0.3p*size} ad={0.3p*size} ps={2u*size+0.6u} pd={2u*size+0.6u}
+xnandp3 g_p in_b mid_p vss sg13_lv_nmos w={1u*size} l=0.13u as={0.3p*size} ad={0.3p*size} ps={2u*size+0.6u} pd={2u*size+0.6u}
+xnandp4 mid_p g_n vss vss sg13_lv_nmos w={1u*size} l=0.13u as={0.3p*size} ad={0.3p*size} ps={2u*size+0.6u} pd={2u*size+0.6u}
+xnandn1 g_n in vdd vdd sg13_lv_pmos w={1u*size} l=0.13u as={0.3p*size} ad={0.3p*size} ps={2u*size+0.6u} pd={2u*size+0.6u}
+xnandn2 g_n g_p vdd vdd sg13_lv_pmos w={1u*size} l=0.13u as={0.3p*size} ad={0.3p*size} ps={2u*size+0.6u} pd={2u*size+0.6u}
+xnandn3 g_n in mid_n vss sg13_lv_nmos w={1u*size} l=0.13u as={0.3p*size} ad={0.3p*size} ps={2u*size+0.6u} pd={2u*size+0.6u}
+xnandn4 mid_n g_p vss vss sg13_lv_nmos w={1u*size} l=0.13u as={0.3p*size} ad={0.3p*size} ps={2u*size+0.6u} pd={2u*size+0.6u}
 .ends flecal_drive

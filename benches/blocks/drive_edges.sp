@@ -11,7 +11,7 @@ von out_n 0 0.55
 * bit 11 toggles, the other legs rest on sum_n
 vb11 c11 0 pulse(0 {vdd} 20n 0.2n 0.2n 100n 200n)
 rb11 c11 b11 1k
-xd11 b11 g_p11 g_n11 vdd 0 flecal_drive
+xd11 b11 g_p11 g_n11 vdd 0 flecal_drive size=32
 xl out_p out_n sum_p sum_n
 + 0 0 0 0 0 0 0 0 0 0 0 g_p11 0
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd g_n11 vdd 0 flecal_ladder
@@ -39,6 +39,13 @@ meas tran p_fall_start when v(g_p11)=$high fall=1
 meas tran p_fall_end when v(g_p11)=$low fall=1
 meas tran supply_avg avg i(vdd) from=60n to=110n
 
+* gate level where the two gates cross, which must keep both switches on
+let between = v(g_p11) - v(g_n11)
+meas tran cross_up when between=0 rise=1
+meas tran cross_down when between=0 fall=1
+meas tran level_up find v(g_p11) at=cross_up
+meas tran level_down find v(g_p11) at=cross_down
+
 let overlap_up_ns = (n_down - p_up)*1e9
 let overlap_down_ns = (p_down - n_up)*1e9
 let rise_ns = (p_rise_end - p_rise_start)*1e9
@@ -49,5 +56,7 @@ echo "overlap_down_ns = $&overlap_down_ns"
 echo "rise_ns = $&rise_ns"
 echo "fall_ns = $&fall_ns"
 echo "static_ua = $&static_ua"
+echo "cross_up_v = $&level_up"
+echo "cross_down_v = $&level_down"
 .endc
 .end
