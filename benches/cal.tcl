@@ -23,7 +23,7 @@ puts $deck "* Flecal calibration at $env(SIGNOFF_CORNER)"
 puts $deck ".include $env(SIGNOFF_HEADER)"
 puts $deck ".include $env(SIGNOFF_NETLIST)"
 puts $deck ".include [file join $root spice flecal.spice]"
-puts $deck ".param tstop=255u"
+puts $deck ".param tstop=235u"
 puts $deck ".include [file join $root benches cal_circuit.spice]"
 puts $deck ".end"
 close $deck
@@ -58,6 +58,16 @@ foreach line [split $log "\n"] {
 }
 if {$reported != 7} {
     puts stderr "cal: the sequencer reported $reported of 7 results; it never reached ready"
+    exit 1
+}
+
+# strobe edges on the clock grid, or the sequencer's outputs reached ngspice late
+set edges [calmeasure::rising_edges [calmeasure::read_table [file join $folder strobe_table.txt]] l_strobe [expr {$vdd / 2.0}]]
+set spread [calmeasure::phase_spread $edges 250e-9]
+puts [format "strobe_edges = %d" [llength $edges]]
+puts [format "strobe_spread_ns = %.3f" [expr {$spread * 1e9}]]
+if {$spread > 1e-9} {
+    puts stderr "cal: the strobe edges spread over [format %.2f [expr {$spread * 1e9}]] ns of the clock period"
     exit 1
 }
 

@@ -7,14 +7,13 @@ vreference vcm_source 0 pwl(0 0 1u 0.55)
 rreference vcm_source vcm 1k
 ireference vdd ibias pwl(0 0 1u 10u)
 
-* clock, and reset released after the supply
-vclock clock_source 0 pulse(0 {vdd} 125n 0.2n 0.2n 124.8n 250n)
+* reset released after the supply
 vreset reset_source 0 pwl(0 0 4u 0 4.0002u {vdd})
 
-* sequencer in Icarus
-abridge_in [clock_source reset_source dout] [clock rst_n comp] to_digital
+* sequencer in Icarus, with its 4 MHz clock
+abridge_in [reset_source dout] [rst_n comp] to_digital
 .model to_digital adc_bridge(in_low={vdd/2} in_high={vdd/2})
-acosim [clock rst_n comp]
+acosim [rst_n comp]
 + [d_b11 d_b10 d_b9 d_b8 d_b7 d_b6 d_b5 d_b4 d_b3 d_b2 d_b1 d_b0 d_term
 +  d_s9 d_s8 d_s7 d_s6 d_s5 d_s4 d_s3 d_s2 d_s1 d_s0
 +  d_t8 d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0
@@ -92,15 +91,16 @@ xlogic_p dout_b dout vdd vdd sg13_lv_pmos w=0.84u l=0.13u as=0.25p ad=0.25p ps=2
 
 * one search step is 30 uV, below the default tolerances
 .options reltol=1e-5 vntol=1e-7 abstol=1e-13 method=gear xtrtol=7
-.save v(out_p) v(out_n) v(xdut.sum_p) v(xdut.sum_n) v(ready) v(index0) v(index1) v(index2) v(index3) v(index4)
+.save v(out_p) v(out_n) v(xdut.sum_p) v(xdut.sum_n) v(ready) v(index0) v(index1) v(index2) v(index3) v(index4) v(l_strobe)
 .tran 100n {tstop}
 
 .control
 run
+set wr_singlescale
+set wr_vecnames
+wrdata strobe_table.txt l_strobe
 linearize
 let sum_p = v(xdut.sum_p)
 let sum_n = v(xdut.sum_n)
-set wr_singlescale
-set wr_vecnames
 wrdata cal_table.txt out_p out_n sum_p sum_n ready index0 index1 index2 index3 index4
 .endc

@@ -1,6 +1,6 @@
 # Whole-circuit calibration figures
 namespace eval calmeasure {
-    variable codes {2175 2176 2303 2304 2559 2560 3071 3072 2047 2048 0 4095 171 3924 1365 2730}
+    variable codes {0 171 1365 2047 2048 2175 2176 2303 2304 2559 2560 2730 3071 3072 3924 4095}
     variable carries {7 2175 8 2303 9 2559 10 3071 11 2047}
 }
 
@@ -142,4 +142,40 @@ proc calmeasure::worst {values} {
         }
     }
     return $worst
+}
+
+# Rising crossings of a threshold, by linear interpolation between samples
+proc calmeasure::rising_edges {table name threshold} {
+    set time [column $table time]
+    set values [column $table $name]
+    set edges {}
+    for {set sample 1} {$sample < [llength $time]} {incr sample} {
+        set before [lindex $values [expr {$sample - 1}]]
+        set after [lindex $values $sample]
+        if {$before < $threshold && $after >= $threshold} {
+            set start [lindex $time [expr {$sample - 1}]]
+            set stop [lindex $time $sample]
+            lappend edges [expr {$start + ($threshold - $before) * ($stop - $start) / ($after - $before)}]
+        }
+    }
+    return $edges
+}
+
+# Spread of the edges' phases within the clock period, in seconds
+proc calmeasure::phase_spread {edges period} {
+    if {[llength $edges] < 2} {
+        error "[llength $edges] edges are too few to judge their timing"
+    }
+    set first [lindex $edges 0]
+    set low 0.0
+    set high 0.0
+    foreach edge $edges {
+        set phase [expr {fmod($edge - $first, $period)}]
+        if {$phase > $period / 2.0} {
+            set phase [expr {$phase - $period}]
+        }
+        set low [expr {min($low, $phase)}]
+        set high [expr {max($high, $phase)}]
+    }
+    return [expr {$high - $low}]
 }

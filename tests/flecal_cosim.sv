@@ -2,14 +2,19 @@
 `timescale 1ns / 1ps
 
 module flecal_cosim (
-    input  logic [2:0]  in,
+    input  logic [1:0]  in,
     output logic [20:0] out_high,
     output logic [20:0] out_low
 );
 
-    // clk, rst_n and the comparator's decision from ngspice
-    logic clk, rst_n, comp;
-    assign {clk, rst_n, comp} = in;
+    // rst_n and the comparator's decision from ngspice
+    logic rst_n, comp;
+    assign {rst_n, comp} = in;
+
+    // The clock is made here, because an analog clock costs ngspice two breakpoints a cycle.
+    // ivlng hands each output change to ngspice at its Verilog time; cal checks the strobe edges.
+    logic clk = 1'b0;
+    always #125 clk = !clk;
 
     logic [11:0] data;
     logic        load;
@@ -30,18 +35,19 @@ module flecal_cosim (
     // ivlng stalls on an output port wider than 32 bits, so the outputs are split in two
     assign {out_high, out_low} = {bits, term, sub, trim, sense, store, swap, strobe, ready, index};
 
-    // codes measured after calibration, one every 16 clocks
+    // codes measured after calibration, in rising order so that no step is near full scale
     localparam int CODES = 16;
+    localparam int WINDOW = 12;
     logic [11:0] codes [CODES];
     initial begin
-        codes[0]  = 12'd2175; codes[1]  = 12'd2176;
-        codes[2]  = 12'd2303; codes[3]  = 12'd2304;
-        codes[4]  = 12'd2559; codes[5]  = 12'd2560;
-        codes[6]  = 12'd3071; codes[7]  = 12'd3072;
-        codes[8]  = 12'd2047; codes[9]  = 12'd2048;
-        codes[10] = 12'd0;    codes[11] = 12'd4095;
-        codes[12] = 12'd171;  codes[13] = 12'd3924;
-        codes[14] = 12'd1365; codes[15] = 12'd2730;
+        codes[0]  = 12'd0;    codes[1]  = 12'd171;
+        codes[2]  = 12'd1365; codes[3]  = 12'd2047;
+        codes[4]  = 12'd2048; codes[5]  = 12'd2175;
+        codes[6]  = 12'd2176; codes[7]  = 12'd2303;
+        codes[8]  = 12'd2304; codes[9]  = 12'd2559;
+        codes[10] = 12'd2560; codes[11] = 12'd2730;
+        codes[12] = 12'd3071; codes[13] = 12'd3072;
+        codes[14] = 12'd3924; codes[15] = 12'd4095;
     end
 
     logic [3:0] clocks;
@@ -56,8 +62,8 @@ module flecal_cosim (
         end else begin
             load <= 1'b0;
             if (ready) begin
-                clocks <= clocks + 4'd1;
-                if (clocks == 4'd15 && next < 5'(CODES)) begin
+                clocks <= (clocks == 4'(WINDOW - 1)) ? 4'd0 : clocks + 4'd1;
+                if (clocks == 4'(WINDOW - 1) && next < 5'(CODES)) begin
                     data  <= codes[next[3:0]];
                     load  <= 1'b1;
                     index <= next;

@@ -95,4 +95,40 @@ test "a falling transfer curve fails" {
     expect_error {calmeasure::carry_errors [calmeasure::levels [calmeasure::read_table $table_path] 1.2]}
 }
 
+# Write a strobe line that crosses 0.6 V at the given times, with 0.2 ns edges
+proc write_strobe {path crossings} {
+    set channel [open $path w]
+    puts $channel "time l_strobe"
+    puts $channel "0.0 0.0"
+    foreach crossing $crossings {
+        puts $channel "[expr {$crossing - 0.1e-9}] 0.0"
+        puts $channel "[expr {$crossing + 0.1e-9}] 1.2"
+        puts $channel "[expr {$crossing + 100e-9}] 1.2"
+        puts $channel "[expr {$crossing + 100.2e-9}] 0.0"
+    }
+    close $channel
+}
+
+set strobe_path [file join $folder strobe.txt]
+
+test "strobe edges: known times" {
+    write_strobe $strobe_path {126.1e-9 2626.1e-9 5126.1e-9}
+    set edges [calmeasure::rising_edges [calmeasure::read_table $strobe_path] l_strobe 0.6]
+    expect_near [llength $edges] 3 0
+    expect_near [expr {[lindex $edges 1] * 1e9}] 2626.1 0.001
+}
+
+test "strobe edges: phase spread, and its wrap at the period" {
+    expect_near [expr {[calmeasure::phase_spread {126.1e-9 376.1e-9 627.6e-9 875.6e-9} 250e-9] * 1e9}] 2.0 1e-6
+    expect_near [expr {[calmeasure::phase_spread {627.6e-9 376.1e-9 875.6e-9 126.1e-9} 250e-9] * 1e9}] 2.0 1e-6
+    expect_near [expr {[calmeasure::phase_spread {250.0e-9 499.7e-9 1000.2e-9} 250e-9] * 1e9}] 0.5 1e-6
+}
+
+test "strobe edges: too few edges fail" {
+    expect_error {calmeasure::phase_spread {126.1e-9} 250e-9}
+    write_strobe $strobe_path {}
+    expect_error {calmeasure::phase_spread [calmeasure::rising_edges [calmeasure::read_table $strobe_path] l_strobe 0.6] 250e-9}
+    expect_error {calmeasure::rising_edges [calmeasure::read_table $strobe_path] l_store 0.6}
+}
+
 finish
