@@ -40,15 +40,18 @@ op
 echo "gate levels $&v(xdut.g1p) $&v(xdut.g2p) $&v(xdut.lat_p) V"
 
 * Integrate from 100 kHz. Offset storage every comparison acts as correlated double
-* sampling 0.75 us apart and removes slower noise.
+* sampling 1.25 us apart and removes slower noise.
 * refer the output noise to the input by the passband gain
 ac dec 20 100k 100meg
 let response = mag(v(xdut.lat_p) - v(xdut.lat_n))
 let gain = vecmax(response)
 let corner = gain/sqrt(2)
 meas ac f3db when response=$&corner fall=1
+let first = mag(v(xdut.o1p) - v(xdut.o1n))
+meas ac gain_first find first at=100k
 echo "passband gain $&gain, bandwidth $&f3db Hz"
 set gain = "$&gain"
+set gain_first = "$&gain_first"
 
 noise v(xdut.lat_p, xdut.lat_n) vinp dec 20 100k 100meg
 setplot noise2
@@ -60,7 +63,11 @@ let ktc = sqrt(1.380649e-23*300.15/1.96e-12)*1e6
 let sampled = sqrt(2)*ktc
 echo "sampled noise $&sampled uV rms"
 
-let total = sqrt(preamp^2 + sampled^2)
+* kT/C of the first storage capacitors (24 um square), referred back by the first stage
+let stored = sqrt(2*1.380649e-23*300.15/0.86e-12)/$gain_first*1e6
+echo "noise stored after the first stage $&stored uV rms"
+
+let total = sqrt(preamp^2 + sampled^2 + stored^2)
 echo "noise_uv = $&total"
 .endc
 
