@@ -11,7 +11,7 @@ von out_n 0 0.55
 * bit 11 toggles, the other legs rest on sum_n
 vb11 c11 0 pulse(0 {vdd} 20n 0.2n 0.2n 100n 200n)
 rb11 c11 b11 1k
-xd11 b11 g_p11 g_n11 vdd 0 flecal_drive size=32
+xd11 b11 g_p11 g_n11 vdd 0 flecal_drive
 xl out_p out_n sum_p sum_n
 + 0 0 0 0 0 0 0 0 0 0 0 g_p11 0
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd g_n11 vdd 0 flecal_ladder
