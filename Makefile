@@ -2,8 +2,9 @@
 
 SIGNOFF ?= signoff
 CONFIG  := signoff/flecal.toml
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all cal test check rtl clean plots
+.PHONY: all cal test check rtl clean plots layout
 
 # typical whole-circuit calibration: carries, words and settled codes
 all: cal
@@ -20,9 +21,15 @@ build/rtl/flecal_seq.vvp: rtl/flecal_seq.sv tests/flecal_cosim.sv
 test: rtl
 	tclsh tests/run.tcl
 
-check: test
+check: test layout
 	@status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# drawn ladder (build/layout/flecal_ladder.gds)
+layout: build/layout/flecal_ladder.gds
+
+build/layout/flecal_ladder.gds: layout/flecal_ladder.tcl scripts/ladder_plan.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/flecal_ladder.tcl < /dev/null
 
 clean:
 	rm -rf build

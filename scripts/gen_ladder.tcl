@@ -117,18 +117,6 @@ for {set bit 0} {$bit <= $termination} {incr bit} {
         lappend lines [mos xsw${side}$bit leg${bit}_end g_$side$bit sum_$side $fingers]
     }
 }
-
-lappend lines ""
-lappend lines "* summing buses, about 760 um of top metal along the array"
-lappend lines "xwsum_p sum_p vss cparasitic c=150f"
-lappend lines "xwsum_n sum_n vss cparasitic c=150f"
-
-lappend lines ""
-lappend lines "* gate lines across each switch group"
-for {set bit 0} {$bit <= $termination} {incr bit} {
-    lappend lines "xwg_p$bit g_p$bit vss cparasitic c=10f"
-    lappend lines "xwg_n$bit g_n$bit vss cparasitic c=10f"
-}
 lappend lines ".ends flecal_ladder"
 
 write_netlist flecal_ladder $lines
