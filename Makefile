@@ -3,8 +3,9 @@
 SIGNOFF ?= signoff
 CONFIG  := signoff/flecal.toml
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON  ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all cal test check rtl clean plots layout
+.PHONY: all cal test check rtl clean plots layout layout-plot
 
 # typical whole-circuit calibration: carries, words and settled codes
 all: cal
@@ -37,3 +38,7 @@ clean:
 # datasheet plots from the last typical runs (needs gnuplot)
 plots:
 	gnuplot doc/plots/plots.gp
+
+# picture of the drawn ladder (needs KLayout's Python module)
+layout-plot: layout
+	$(PYTHON) doc/plots/ladder_layout.py build/layout/flecal_ladder.gds doc/plots/ladder_layout.png
