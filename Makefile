@@ -26,7 +26,7 @@ check: test layout
 	@status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
-# drawn ladder (build/layout/flecal_ladder.gds)
+# drawn ladder, read by both configurations
 layout: build/layout/flecal_ladder.gds
 
 build/layout/flecal_ladder.gds: layout/flecal_ladder.tcl scripts/ladder_plan.tcl
