@@ -2,8 +2,10 @@
 
 SIGNOFF ?= signoff
 CONFIG  := signoff/flecal.toml
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON  ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all cal test check rtl clean plots
+.PHONY: all cal test check rtl clean plots layout layout-plot
 
 # typical whole-circuit calibration: carries, words and settled codes
 all: cal
@@ -20,9 +22,15 @@ build/rtl/flecal_seq.vvp: rtl/flecal_seq.sv tests/flecal_cosim.sv
 test: rtl
 	tclsh tests/run.tcl
 
-check: test
+check: test layout
 	@status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# drawn ladder, read by both configurations
+layout: build/layout/flecal_ladder.gds
+
+build/layout/flecal_ladder.gds: layout/flecal_ladder.tcl scripts/ladder_plan.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/flecal_ladder.tcl < /dev/null
 
 clean:
 	rm -rf build
@@ -30,3 +38,7 @@ clean:
 # datasheet plots from the last typical runs (needs gnuplot)
 plots:
 	gnuplot doc/plots/plots.gp
+
+# picture of the drawn ladder (needs KLayout's Python module)
+layout-plot: layout
+	$(PYTHON) doc/plots/ladder_layout.py build/layout/flecal_ladder.gds doc/plots/ladder_layout.png
