@@ -5,7 +5,7 @@ CONFIG  := signoff/flecal.toml
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON  ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all cal test check rtl clean plots layout layout-plot
+.PHONY: all cal test check rtl clean plots layout extract layout-plot
 
 # typical whole-circuit calibration: carries, words and settled codes
 all: cal
@@ -22,8 +22,10 @@ build/rtl/flecal_seq.vvp: rtl/flecal_seq.sv tests/flecal_cosim.sv
 test: rtl
 	tclsh tests/run.tcl
 
-check: test layout
-	@status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
+check: test layout extract
+	@status=0; \
+	$(SIGNOFF) run $(CONFIG) || status=$$?; \
+	$(SIGNOFF) run signoff/flecal_ladder.toml || status=$$?; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # drawn ladder, read by both configurations
@@ -31,6 +33,13 @@ layout: build/layout/flecal_ladder.gds
 
 build/layout/flecal_ladder.gds: layout/flecal_ladder.tcl scripts/ladder_plan.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/flecal_ladder.tcl < /dev/null
+
+# extracted ladder with each switch's fingers merged into one device, which both configurations simulate
+extract: build/extracted/flecal_ladder_merged.spice
+
+build/extracted/flecal_ladder_merged.spice: build/layout/flecal_ladder.gds scripts/merge_fingers.tcl
+	$(SIGNOFF) extract layout/extract.toml flecal_ladder
+	tclsh scripts/merge_fingers.tcl build/extracted/flecal_ladder.spice $@
 
 clean:
 	rm -rf build

@@ -25,18 +25,23 @@ proc run {args} {
     return [list $status $output]
 }
 
-# measurement code
-puts "tests: calibration figures"
-lassign [run tclsh [file join $root tests test_calmeasure.tcl]] status output
-puts [join [lsearch -all -inline -not -regexp [split $output "\n"] {^tally}] "\n"]
-if {[regexp {tally: (\d+) (\d+)} $output -> good bad]} {
-    incr passed $good
-    incr failed $bad
-    if {$status != 0 && $bad == 0} {
-        count "calmeasure exit status" 0 "exited with $status"
+# measurement and netlist code
+foreach {title script} {
+    "calibration figures" test_calmeasure.tcl
+    "finger merge of the extracted ladder" test_merge_fingers.tcl
+} {
+    puts "tests: $title"
+    lassign [run tclsh [file join $root tests $script]] status output
+    puts [join [lsearch -all -inline -not -regexp [split $output "\n"] {^tally}] "\n"]
+    if {[regexp {tally: (\d+) (\d+)} $output -> good bad]} {
+        incr passed $good
+        incr failed $bad
+        if {$status != 0 && $bad == 0} {
+            count "$script exit status" 0 "exited with $status"
+        }
+    } else {
+        count "$script ran" 0 "no tally"
     }
-} else {
-    count "calmeasure tests ran" 0 "no tally"
 }
 
 # sequencer against a behavioural DAC, without and with tracking

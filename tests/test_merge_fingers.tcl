@@ -1,0 +1,67 @@
+# Tests of the finger merge of the extracted ladder
+source [file join [file dirname [info script]] testing.tcl]
+source [file join [file dirname [info script]] .. scripts merge_fingers.tcl]
+
+set netlist {* two switches of three and two fingers
+.subckt cell a b g1 g2 vss
+X0 a g1 b vss sg13_lv_nmos ad=57f pd=0.68u as=57f ps=0.68u w=0.3u l=0.13u pre_layout=0
+X1 b g1 a vss sg13_lv_nmos ad=57f pd=0.68u as=57f ps=0.68u w=0.3u l=0.13u pre_layout=0
+X2 a b vss rppd l=80u w=1u
+X3 a g2 b vss sg13_lv_nmos ad=57f pd=0.68u as=57f ps=0.68u w=0.3u l=0.13u pre_layout=0
+X4 a g1 b vss sg13_lv_nmos ad=57f pd=0.68u
++ as=57f ps=0.68u w=0.3u l=0.13u pre_layout=0
+X5 b g2 a vss sg13_lv_nmos ad=57f pd=0.68u as=57f ps=0.68u w=0.3u l=0.13u pre_layout=0
+C0 a b 1.5e-15
+.ends cell}
+
+proc device {merged name} {
+    foreach line [split $merged "\n"] {
+        if {[lindex $line 0] eq $name} {
+            return $line
+        }
+    }
+    return ""
+}
+
+proc parameter {line key} {
+    foreach word $line {
+        if {[regexp "^$key=(.*)\$" $word -> value]} {
+            return [fingers::number $value]
+        }
+    }
+    return ""
+}
+
+test "merge: known widths, finger counts and areas" {
+    set merged [fingers::merge $netlist]
+    set first [device $merged X0]
+    expect_near [expr {[parameter $first w] * 1e6}] 0.9 1e-9
+    expect_near [parameter $first ng] 3 0
+    expect_near [expr {[parameter $first as] * 1e15}] 171.0 1e-6
+    expect_near [expr {[parameter $first pd] * 1e6}] 2.04 1e-9
+    set second [device $merged X3]
+    expect_near [expr {[parameter $second w] * 1e6}] 0.6 1e-9
+    expect_near [parameter $second ng] 2 0
+    expect_near [llength [regexp -all -inline {sg13_lv_nmos} $merged]] 2 0
+}
+
+test "merge: resistors, capacitors and the subcircuit stay" {
+    set merged [fingers::merge $netlist]
+    expect_near [llength [device $merged X2]] 7 0
+    expect_near [llength [device $merged C0]] 4 0
+    expect_near [regexp {\.ends cell} $merged] 1 0
+}
+
+test "merge: numbers with scale suffixes" {
+    expect_near [expr {[fingers::number 57f] * 1e15}] 57.0 1e-9
+    expect_near [expr {[fingers::number 1.5meg] * 1e-6}] 1.5 1e-9
+    expect_near [expr {[fingers::number 0.68u] * 1e6}] 0.68 1e-9
+}
+
+test "merge: a garbled parameter fails" {
+    expect_error {fingers::merge "X0 a g b vss sg13_lv_nmos w=0.3u l=0.13u junk"}
+    expect_error {fingers::merge "X0 a g b vss sg13_lv_nmos l=0.13u"}
+    expect_error {fingers::number 0.3x}
+}
+
+finish
