@@ -35,11 +35,11 @@ build/layout/flecal_ladder.gds: layout/flecal_ladder.tcl scripts/ladder_plan.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/flecal_ladder.tcl < /dev/null
 
 # extracted ladder with each switch's fingers merged into one device, which both configurations simulate
-extract: build/extracted/flecal_ladder_merged.spice
+extract: build/extracted/flecal_ladder_prepared.spice
 
-build/extracted/flecal_ladder_merged.spice: build/layout/flecal_ladder.gds scripts/merge_fingers.tcl
+build/extracted/flecal_ladder_prepared.spice: build/layout/flecal_ladder.gds scripts/prepare_extracted.tcl
 	$(SIGNOFF) extract layout/extract.toml flecal_ladder
-	tclsh scripts/merge_fingers.tcl build/extracted/flecal_ladder.spice $@
+	tclsh scripts/prepare_extracted.tcl build/extracted/flecal_ladder.spice $@ vss
 
 clean:
 	rm -rf build

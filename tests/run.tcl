@@ -28,7 +28,7 @@ proc run {args} {
 # measurement and netlist code
 foreach {title script} {
     "calibration figures" test_calmeasure.tcl
-    "finger merge of the extracted ladder" test_merge_fingers.tcl
+    "extracted ladder for simulation" test_prepare_extracted.tcl
 } {
     puts "tests: $title"
     lassign [run tclsh [file join $root tests $script]] status output

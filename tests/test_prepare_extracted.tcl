@@ -1,6 +1,6 @@
-# Tests of the finger merge of the extracted ladder
+# Tests of the extracted ladder prepared for simulation
 source [file join [file dirname [info script]] testing.tcl]
-source [file join [file dirname [info script]] .. scripts merge_fingers.tcl]
+source [file join [file dirname [info script]] .. scripts prepare_extracted.tcl]
 
 set netlist {* two switches of three and two fingers
 .subckt cell a b g1 g2 vss
@@ -62,6 +62,32 @@ test "merge: a garbled parameter fails" {
     expect_error {fingers::merge "X0 a g b vss sg13_lv_nmos w=0.3u l=0.13u junk"}
     expect_error {fingers::merge "X0 a g b vss sg13_lv_nmos l=0.13u"}
     expect_error {fingers::number 0.3x}
+}
+
+set islands {* a resistor over a floating substrate island
+.subckt cell a b vss
+X0 a b vss rppd l=80u w=1u
+C0 island vss 9.8e-15
+C1 island a 5e-18
+C2 island other 2.5e-15
+C3 a b 1e-15
+Rfloat0 island 0 1e15
+Rfloat1 other 0 1e15
+.ends cell}
+
+test "floating nets: tied to ground, their own caps dropped" {
+    lassign [fingers::tie_floating $islands vss] tied count
+    expect_near $count 2 0
+    expect_near [regexp -all {Rfloat} $tied] 0 0
+    expect_near [regexp -all -line {^C0 } $tied] 0 0
+    expect_near [regexp -all -line {^C2 } $tied] 0 0
+    expect_near [regexp -all -line {^C1 vss a 5e-18$} $tied] 1 0
+    expect_near [regexp -all -line {^C3 a b 1e-15$} $tied] 1 0
+}
+
+test "floating nets: one that reaches a device fails" {
+    expect_error {fingers::tie_floating "X0 island b vss rppd l=80u w=1u\nRfloat0 island 0 1e15" vss}
+    expect_error {fingers::tie_floating "C0 island\nRfloat0 island 0 1e15" vss}
 }
 
 finish
