@@ -36,7 +36,13 @@ set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
 set channel [open [file join $folder ngspice.log] r]
 set log [read $channel]
 close $channel
+# The Icarus shim reports a time reversal whenever ngspice rejects a step that the logic has
+# already passed. It hands its outputs over at their Verilog times all the same, and the strobe
+# check below fails the run if one reached ngspice off the clock grid.
 foreach line [split $log "\n"] {
+    if {[regexp {^Error: time reversal \([0-9.e+-]+->[0-9.e+-]+\) in Icarus Shim VPI!$} $line]} {
+        continue
+    }
     if {[regexp -nocase {^\s*(error\M|fatal)|timestep too small|simulation\(s\) aborted|unable to open} $line]} {
         puts stderr "cal: ngspice: [string trim $line]"
         set failed 1

@@ -39,7 +39,10 @@ xrn out_n vss vss rppd w=0.5u l={lr} b=0
 .subckt flecal_comp in_p in_n sum_p sum_n sense store swap strobe dout ibias vdd vss
 
 * take the 5 uA bias from the OTA
+* The bias line is decoupled to vdd, because the latch tail's drain kicks its gate at every
+* strobe; without the capacitor the comp_offset deck stopped there at ss with bcs passives.
 xmb ibias ibias vdd vdd sg13_lv_pmos w=4u l=2u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xcbias ibias vdd cap_cmim w=15u l=15u
 
 * set the reset level, 2.5 uA into 124 kOhm
 xmr vref ibias vdd vdd sg13_lv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
