@@ -7,3 +7,6 @@ the substrate. They are now 0.5 x 1280 um, the same resistance with a third of t
 capacitance. The trim reference was also still settling, which drifted the gain (see the
 note on the trim reference). With both fixed and the lead capacitors in the ladder, the
 settle bench gives 2.00 us at tt, with no margin left.
+
+The tail that remained after these fixes came from the sub-ladder and is described in the note on
+the sub-ladder settling tail.
