@@ -22,8 +22,12 @@ below is the settle deck at tt (and slow where given), schematic, from the same 
 | 1 | tail 35 uA instead of 17.5 uA, folding currents doubled, GBW 8 MHz | 1.72 us at tt, 1.87 us at slow |
 | 2 | as 1 with the Miller capacitors 2/3 the area, GBW 11 MHz | 1.56 us at tt |
 | 3 | tail 40 uA, 200 uA output stage, 2.4 pF Miller capacitors, GBW 18 MHz | 1.40 us at tt, 1.52 us at slow |
-| 4 | as 3 with a 160 um2 input pair, GBW 33 MHz and a loop unity-gain frequency of 8.5 to 13.7 MHz | 1.31 us at tt, 1.32 us at slow, 1.27 us at fast |
+| 4 | as 3 with a 160 um2 input pair, GBW 33 MHz and a loop unity-gain frequency of 7.7 to 13.7 MHz | 1.31 us at tt, 1.32 us at slow, 1.27 us at fast |
 
 Attempts 1 to 3 used a shortened deck with reltol 1e-4, which read 2.00 us on the landed circuit
 like the bench itself. Attempt 4 is the settle bench. The tail now starts near 20 LSB and is
 below 0.5 LSB within about 1 us of the step at every corner.
+
+Note that the OTA's GBW with its load is now 28 to 40 MHz over the corners, well above the 4 to
+8 MHz of the plan's budget. The loop bench shows phase margins of 66.9 degrees or more
+(differential) and 67.9 degrees or more (common mode) at every corner and code.
