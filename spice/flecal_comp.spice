@@ -60,24 +60,15 @@ xistore1 store store_b vdd vss flecal_comp_inv
 xistore2 store_b reset vdd vss flecal_comp_inv
 xistrobe strobe strobe_b vdd vss flecal_comp_inv
 
-* select the input pair
-xsela sense swap sel_a vdd vss flecal_comp_nor2
-xselb sense swap_b sel_b vdd vss flecal_comp_nor2
-xselc sense_b swap sel_c vdd vss flecal_comp_nor2
-xseld sense_b swap_b sel_d vdd vss flecal_comp_nor2
-xisela sel_a sel_a_b vdd vss flecal_comp_inv
-xiselb sel_b sel_b_b vdd vss flecal_comp_inv
-xiselc sel_c sel_c_b vdd vss flecal_comp_inv
-xiseld sel_d sel_d_b vdd vss flecal_comp_inv
-
-xtgpa in_p top_p sel_a sel_a_b vdd vss flecal_comp_tg
-xtgpb in_n top_p sel_b sel_b_b vdd vss flecal_comp_tg
-xtgpc sum_p top_p sel_c sel_c_b vdd vss flecal_comp_tg
-xtgpd sum_n top_p sel_d sel_d_b vdd vss flecal_comp_tg
-xtgna in_n top_n sel_a sel_a_b vdd vss flecal_comp_tg
-xtgnb in_p top_n sel_b sel_b_b vdd vss flecal_comp_tg
-xtgnc sum_n top_n sel_c sel_c_b vdd vss flecal_comp_tg
-xtgnd sum_p top_n sel_d sel_d_b vdd vss flecal_comp_tg
+* select the outputs or the summing nodes, then swap the pair
+xtgop in_p pick_p sense_b sense vdd vss flecal_comp_tg
+xtgsp sum_p pick_p sense sense_b vdd vss flecal_comp_tg
+xtgon in_n pick_n sense_b sense vdd vss flecal_comp_tg
+xtgsn sum_n pick_n sense sense_b vdd vss flecal_comp_tg
+xtgpp pick_p top_p swap_b swap vdd vss flecal_comp_tg
+xtgnp pick_n top_p swap swap_b vdd vss flecal_comp_tg
+xtgnn pick_n top_n swap_b swap vdd vss flecal_comp_tg
+xtgpn pick_p top_n swap swap_b vdd vss flecal_comp_tg
 
 * input capacitors, 2 pF a side
 xcinp top_p g1p cap_cmim w=36u l=36u
