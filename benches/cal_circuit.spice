@@ -89,8 +89,10 @@ xload_n out_n vss cap_cmim w=57.7u l=57.7u
 xlogic_n dout_b dout vss vss sg13_lv_nmos w=0.42u l=0.13u as=0.13p ad=0.13p ps=1.46u pd=1.46u
 xlogic_p dout_b dout vdd vdd sg13_lv_pmos w=0.84u l=0.13u as=0.25p ad=0.25p ps=2.28u pd=2.28u
 
-* one search step is 30 uV, below the default tolerances
-.options reltol=1e-5 vntol=1e-7 abstol=1e-13 method=gear xtrtol=7
+* One search step is 30 uV, below the default tolerances. Trapezoidal integration takes about
+* a quarter fewer timepoints than gear and gave the same words and carry errors within
+* 0.001 LSB at tt, seed 1.
+.options reltol=1e-5 vntol=1e-7 abstol=1e-13 method=trap xtrtol=7
 .save v(out_p) v(out_n) v(xdut.sum_p) v(xdut.sum_n) v(ready) v(index0) v(index1) v(index2) v(index3) v(index4) v(l_strobe)
 .tran 100n {tstop}
 

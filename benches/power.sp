@@ -64,7 +64,7 @@ xdout_load dout 0 cparasitic c=20f
 .options reltol=1e-4 method=gear
 .control
 save vdd i(vsupply) dout
-tran 1n 18.01u 0 2n uic
+tran 1n 18.01u 0 20n uic
 echo "power: transient done"
 let supply_power = -v(vdd) * i(vsupply)
 meas tran power_avg avg supply_power from=10.01u to=18.01u

@@ -60,7 +60,7 @@ xload_n out_n 0 cap_cmim w=57.7u l=57.7u
 .options reltol=1e-5 vntol=1e-7 abstol=1e-12 method=gear
 .control
 save out_p out_n
-tran 1n 22u 0 2n uic
+tran 1n 22u 0 10n uic
 echo "settle: transient done"
 let vd = v(out_p) - v(out_n)
 meas tran v_high find vd at=15.95u

@@ -136,3 +136,124 @@ Cases of the second reading
        last loaded code, or 2048 if none, is applied with its correction.
      - ``tests/seq_tb.sv`` checks both cases, in the own tests and in the own row
        ``load_before_ready`` (bench ``seq_cases``).
+
+Findings of the review of the first circuit
+-------------------------------------------
+
+The first whole circuit was read as netlists, benches and waveforms of one CI run. Each row
+names the run that covers the fix; figures are from the schematic unless they say extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - Calibrated carry errors grew with the bit to 1.00 LSB at tt and 1.45 LSB at slow. At
+       each move between the states the outputs jumped by 15 to 30 mV, and the comparator's
+       preamplifier (two poles near 0.78 MHz) still held the glitch at the strobe: a 24 mV,
+       0.3 us glitch moved its threshold by about -600 and +580 uV at tt.
+     - Serious
+     - Both ends were mended. The preamplifier's bandwidth is 2.2 to 3.1 MHz and no storage
+       node saturates, so the same glitch moves the threshold by at most 7.7 uV (fast, seed 9).
+       The glitch itself is smaller: drivers sized with their switches made it worse (37 mV),
+       because one large switch and twelve small ones share their channel charge between
+       source and drain differently. The same small make-before-break driver on every leg
+       lets the large switches' gates move slowly, and the bit-11 glitch falls to 8.5 mV at
+       tt and 2.3 mV at slow (``benches/blocks/carry_glitch.sp``, extracted ladder at slow),
+       with 6 uV left 0.9 us after the move at slow.
+     - ``carry_step_typical`` and ``carry_step`` (``cal``, two seeds, every corner, extracted
+       ladder); own row ``comparator_glitch_shift`` (``comp_offset``, 10 seeds, every corner).
+   * - R11
+     - One ``cal`` run took 20 CPU minutes alone and about 42 inside signoff, and CI took
+       46 minutes and 339 CPU minutes on 8 cores.
+     - Serious
+     - Matrix load was 80% of the time: about 10 us a PSP transistor and 2 us an rppd unit
+       for each Newton iteration. The clock is now made in the cosimulation top (7214 against
+       2735 timepoints over the first 40 us at tt), and ``cal`` fails the run unless every
+       strobe edge lies on the 250 ns grid (spread 0.000 to 0.007 ns). Devices went from 715
+       to about 390 transistors (leg drivers 18 to 10 devices, sub-ladder drivers 4, trim
+       units and sense resistors merged in the OTA, the comparator's selection logic). The
+       codes step in rising order in 3 us windows. The tolerances stay: reltol 1e-4 changed
+       the trim residue from -7.2 to -18.0 uV and two words by up to three steps at tt,
+       seed 1, and reltol 1e-4 with chgtol 1e-16 gave the 1e-5 figures at the same cost.
+     - ``cal`` prints ``ngspice_s``; ``.ci/run`` prints its wall and CPU time. The 6 CPU
+       minute aim for one ``cal`` run is not met (``signoff/pending``).
+   * - R12
+     - ``loop.sp`` held three copies of the circuit in one operating point, which did not
+       converge at slow in 30 minutes, and it rebuilt the top's wiring.
+     - Serious
+     - One copy of ``flecal`` from ``spice/flecal.spice``, codes 0, 2048 and 4095 stepped with
+       alterparam, each with its own operating point. Nodesets on the OTA, the leg gates and
+       the comparator's latch let every point converge by Newton's method alone. The probes
+       sit inside the OTA as 0 V sources.
+     - ``phase_margin_dm`` and ``phase_margin_cm`` (``loop``, every corner).
+   * - R13
+     - Comparator offset after storage 270.5 uV at fast, 8 of 10 seeds over 100 uV.
+     - Serious
+     - The latch's own offset, divided by a preamplifier gain of about 60 at 85 C, was the
+       cause: its input pair was in triode when it decided, and the output latch loaded it
+       by the held decision. A two-stage latch (a PMOS pair on a steady tail integrating onto
+       an NMOS regenerative stage) with buffered outputs gives 31 uV worst at fast.
+       ``comp_offset`` now runs the sequencer's timing.
+     - ``comparator_offset`` (``comp_offset``, 10 seeds, every corner).
+   * - R14
+     - Settling 2.20 us at slow against 2 us, 2.00 us at tt.
+     - Serious
+     - The sub-ladder's tail (R20). With the faster OTA the settle bench gives 1.31, 1.33 and
+       1.27 us at tt, slow and fast on the schematic.
+     - ``settling`` in both configurations (``settle``, every corner, extracted ladder).
+   * - R15
+     - OTA gain 88.1 dB at fast against the 90 dB of the INL budget.
+     - Moderate
+     - At fast the PMOS side of the folded cascode limited the gain, the NMOS sinks sat in
+       triode and the short output NMOS loaded the second stage. Longer top loads, a wider
+       NMOS cascode, 2 um long sink fingers and a 2 um output NMOS give 94.7 dB at fast and
+       100.4 and 100.8 dB at tt and slow.
+     - ``loop`` prints ``dc_gain_db`` at every corner.
+   * - R16
+     - The sub-ladder unit is 0.5 x 1280 um, 16 times the main unit's length where the
+       specification describes 32 times.
+     - Moderate
+     - Kept: the unit has the resistance of the described 1 x 2560 um strip with a third of
+       its strip capacitance, which settling needs, at about 1.4 times its mismatch. The
+       README states the departure. The model must carry that mismatch.
+     - Reading; the model's INL row (not built yet).
+   * - R17
+     - ``startup.sp`` set the outputs to vdd at t = 0 while the supply was at 0 V, so every
+       run was an ordinary power-up.
+     - Serious
+     - Kit transistors outside the IP hold the outputs at vdd or at vss while the supply
+       comes up and release them at 5 us, and a third case ramps the supply over 100 us.
+       Held at vdd at slow, the summing nodes sit at 0.575 V and the input pair is off;
+       the outputs recover within 3.56 us.
+     - ``startup`` (every corner, one circuit a run).
+   * - R18
+     - With M = 0 each trim order ends at a half result of 2r + 1, so an offset beyond the
+       range gave 1023 in both orders and the 9-bit trim word wrapped to 0.
+     - Serious
+     - The mean of both orders is held at 511.
+     - ``tests/seq_tb.sv`` drives both orders to each end (own tests, M = 0 and M = 16);
+       ``trim_residue`` (``cal``).
+   * - R19
+     - The trim range was +-1.80 mV at slow, 2.1 sigma of the OTA's offset, with a missing
+       step at words 256 and 257.
+     - Serious
+     - The reference is one finger of the tail's own bias, every mirror shares its master's
+       finger width and single long fingers replace the series stacks. The range is +-2.79
+       to +-4.46 mV with even steps, against an offset sigma of 0.78 mV (``ota_offset``,
+       seeds 1 to 20, tt).
+     - Own rows ``trim_range_low`` and ``trim_range_high`` (``ota_trim``, every corner,
+       +-2.4 mV, 3 sigma).
+   * - R20
+     - After the rising full-scale step the output decayed with one slow time constant of
+       about 0.26 us, holding the settling at 2.00 us at tt.
+     - Serious
+     - The sub-ladder's slowest mode soaked up charge while sum_n rose about 120 mV during
+       slewing, and the charge grows with the area of that excursion. A faster OTA (40 uA
+       tail, 160 um2 input pair, 200 uA output stage) cuts the tail from about 67 to 20 LSB.
+     - ``settling`` (``settle``, every corner).
