@@ -99,12 +99,17 @@ iinject_cm 0 xdut.xota.cmg dc 0 ac 0
 + v(xdut.g_p10)={code_low * vdd} v(xdut.g_n10)={vdd - code_low * vdd}
 + v(xdut.g_p11)={code_high * vdd} v(xdut.g_n11)={vdd - code_high * vdd}
 + v(xdut.g_p12)=0 v(xdut.g_n12)={vdd}
-.nodeset v(xdut.xsub.g_p0)=0 v(xdut.xsub.g_n0)={vdd} v(xdut.xsub.g_p1)=0 v(xdut.xsub.g_n1)={vdd}
-+ v(xdut.xsub.g_p2)=0 v(xdut.xsub.g_n2)={vdd} v(xdut.xsub.g_p3)=0 v(xdut.xsub.g_n3)={vdd}
-+ v(xdut.xsub.g_p4)=0 v(xdut.xsub.g_n4)={vdd} v(xdut.xsub.g_p5)=0 v(xdut.xsub.g_n5)={vdd}
-+ v(xdut.xsub.g_p6)=0 v(xdut.xsub.g_n6)={vdd} v(xdut.xsub.g_p7)=0 v(xdut.xsub.g_n7)={vdd}
-+ v(xdut.xsub.g_p8)=0 v(xdut.xsub.g_n8)={vdd} v(xdut.xsub.g_p9)={vdd} v(xdut.xsub.g_n9)=0
-.nodeset v(xdut.xcomp.q)=0 v(xdut.xcomp.q_b)={vdd} v(xdut.xcomp.lq_p)=0 v(xdut.xcomp.lq_n)=0 v(dout)=0
+.nodeset v(xdut.xsub.g_n0)={vdd} v(xdut.xsub.g_n1)={vdd}
++ v(xdut.xsub.g_n2)={vdd} v(xdut.xsub.g_n3)={vdd}
++ v(xdut.xsub.g_n4)={vdd} v(xdut.xsub.g_n5)={vdd}
++ v(xdut.xsub.g_n6)={vdd} v(xdut.xsub.g_n7)={vdd}
++ v(xdut.xsub.g_n8)={vdd} v(xdut.xsub.g_n9)=0
+.nodeset v(xdut.xdrive6.mid_p)=0 v(xdut.xdrive6.mid_n)=0 v(xdut.xdrive7.mid_p)=0 v(xdut.xdrive7.mid_n)=0
++ v(xdut.xdrive8.mid_p)=0 v(xdut.xdrive8.mid_n)=0 v(xdut.xdrive9.mid_p)=0 v(xdut.xdrive9.mid_n)=0
++ v(xdut.xdrive10.mid_p)=0 v(xdut.xdrive10.mid_n)=0 v(xdut.xdrive11.mid_p)=0 v(xdut.xdrive11.mid_n)=0
+.nodeset v(xdut.xcomp.q)=0 v(xdut.xcomp.q_b)={vdd} v(xdut.xcomp.lq_p)={vdd} v(xdut.xcomp.lq_n)={vdd}
++ v(xdut.xcomp.xb_p)={vdd} v(xdut.xcomp.xb_n)={vdd} v(xdut.xcomp.di_p)=0 v(xdut.xcomp.di_n)=0
++ v(xdut.xcomp.down)=0 v(xdut.xcomp.up)=0 v(dout)=0
 
 .options reltol=1e-4 method=gear itl1=500
 .control

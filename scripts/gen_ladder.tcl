@@ -130,17 +130,6 @@ for {set bit 0} {$bit < 10} {incr bit} {
     lappend words s$bit
 }
 lappend lines ""
-lappend lines "* leg driver, two inverters"
-lappend lines "* A sub-ladder leg carries at most 0.23 uA, so the few tens of picoseconds for which it may"
-lappend lines "* be open while its gates cross move too little charge to matter, and it needs no"
-lappend lines "* make-before-break driver."
-lappend lines ".subckt flecal_subladder_drive in g_p g_n vdd vss"
-lappend lines "xinvn g_n in vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u"
-lappend lines "xinvp g_n in vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u"
-lappend lines "xbufn g_p g_n vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u"
-lappend lines "xbufp g_p g_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u"
-lappend lines ".ends flecal_subladder_drive"
-lappend lines ""
 lappend lines ".subckt flecal_subladder sum_p sum_n $words vdd vss"
 
 lappend lines ""
@@ -169,15 +158,19 @@ for {set bit 0} {$bit <= 10} {incr bit} {
         lappend lines [mos xswp$bit leg${bit}_end vss sum_p $fingers]
         lappend lines [mos xswn$bit leg${bit}_end vdd sum_n $fingers]
     } else {
-        lappend lines [mos xswp$bit leg${bit}_end g_p$bit sum_p $fingers]
+        lappend lines [mos xswp$bit leg${bit}_end s$bit sum_p $fingers]
         lappend lines [mos xswn$bit leg${bit}_end g_n$bit sum_n $fingers]
     }
 }
 
 lappend lines ""
-lappend lines "* leg drivers"
+lappend lines "* leg complements"
+lappend lines "* A sub-ladder leg carries at most 0.23 uA, so the few tens of picoseconds for which it may"
+lappend lines "* be open while its gates cross move too little charge to matter. The word bit drives the"
+lappend lines "* sum_p switch itself, and one inverter the sum_n switch."
 for {set bit 0} {$bit < 10} {incr bit} {
-    lappend lines "xdrive$bit s$bit g_p$bit g_n$bit vdd vss flecal_subladder_drive"
+    lappend lines "xinvn$bit g_n$bit s$bit vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u"
+    lappend lines "xinvp$bit g_n$bit s$bit vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u"
 }
 lappend lines ".ends flecal_subladder"
 

@@ -7,19 +7,19 @@
 xladder out_p out_n sum_p sum_n
 + g_p0 g_p1 g_p2 g_p3 g_p4 g_p5 g_p6 g_p7 g_p8 g_p9 g_p10 g_p11 g_p12
 + g_n0 g_n1 g_n2 g_n3 g_n4 g_n5 g_n6 g_n7 g_n8 g_n9 g_n10 g_n11 g_n12 vss flecal_ladder
-xdrive0 b0 g_p0 g_n0 vdd vss flecal_drive
-xdrive1 b1 g_p1 g_n1 vdd vss flecal_drive
-xdrive2 b2 g_p2 g_n2 vdd vss flecal_drive
-xdrive3 b3 g_p3 g_n3 vdd vss flecal_drive
-xdrive4 b4 g_p4 g_n4 vdd vss flecal_drive
-xdrive5 b5 g_p5 g_n5 vdd vss flecal_drive
+xdrive0 b0 g_p0 g_n0 vdd vss flecal_drive_small
+xdrive1 b1 g_p1 g_n1 vdd vss flecal_drive_small
+xdrive2 b2 g_p2 g_n2 vdd vss flecal_drive_small
+xdrive3 b3 g_p3 g_n3 vdd vss flecal_drive_small
+xdrive4 b4 g_p4 g_n4 vdd vss flecal_drive_small
+xdrive5 b5 g_p5 g_n5 vdd vss flecal_drive_small
 xdrive6 b6 g_p6 g_n6 vdd vss flecal_drive
 xdrive7 b7 g_p7 g_n7 vdd vss flecal_drive
 xdrive8 b8 g_p8 g_n8 vdd vss flecal_drive
 xdrive9 b9 g_p9 g_n9 vdd vss flecal_drive
 xdrive10 b10 g_p10 g_n10 vdd vss flecal_drive
 xdrive11 b11 g_p11 g_n11 vdd vss flecal_drive
-xdrive12 term g_p12 g_n12 vdd vss flecal_drive
+xdrive12 term g_p12 g_n12 vdd vss flecal_drive_small
 
 * correction sub-ladder
 xsub sum_p sum_n s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 vdd vss flecal_subladder

@@ -28,3 +28,19 @@ set output "doc/plots/settling.png"
 set title "Full-scale step with 5 pF per side, tt (schematic, settle bench)"
 set ylabel "out_p - out_n (V)"
 plot settle using ($1*1e6):2 with lines lw 1 notitle
+
+# bit-11 carry glitch at slow, from the block deck carry_glitch
+# (signoff sim benches/blocks/blocks.toml carry_glitch --corner slow --out build/glitch_slow)
+glitch = "build/glitch_slow/spec/carry_glitch/slow/carry_glitch.txt"
+set output "doc/plots/carry_glitch_slow.png"
+set title "Move from 2047 to 2048 at 11.75 us, strobe at 12.75 us, slow (extracted ladder, carry_glitch)"
+set xlabel "time from the move (us)"
+set ylabel "mV"
+set xrange [-0.25:1.05]
+set yrange [-80:10]
+set key bottom right
+plot glitch using ($1*1e6-11.75):(($2+25.55e-6)*1e3) with lines lw 1 title "out_p - out_n, less its final value", \
+     glitch using ($5*1e6-11.75):($6*1e3) with lines lw 1 title "first preamplifier stage", \
+     glitch using ($7*1e6-11.75):($8*1e3) with lines lw 1 title "second preamplifier stage"
+unset xrange
+unset yrange
