@@ -175,9 +175,10 @@ names the run that covers the fix; figures are from the schematic unless they sa
      - Matrix load was 80% of the time: about 10 us a PSP transistor and 2 us an rppd unit
        for each Newton iteration. The clock is now made in the cosimulation top (7214 against
        2735 timepoints over the first 40 us at tt), and ``cal`` fails the run unless every
-       strobe edge lies on the 250 ns grid (spread 0.000 to 0.007 ns). Devices went from 715
-       to about 390 transistors (leg drivers 18 to 10 devices, sub-ladder drivers 4, trim
-       units and sense resistors merged in the OTA, the comparator's selection logic). The
+       strobe edge lies on the 250 ns grid (spread 0.000 to 0.007 ns). Transistors went from 715
+       to 304 (make-before-break drivers of 10 devices on bits 6 to 11 and two inverters on
+       the small legs, one inverter a sub-ladder leg, trim units and sense resistors merged in
+       the OTA, the comparator's selection logic in two levels of gates). The
        codes step in rising order in 3 us windows. The tolerances stay: reltol 1e-4 changed
        the trim residue from -7.2 to -18.0 uV and two words by up to three steps at tt,
        seed 1, and reltol 1e-4 with chgtol 1e-16 gave the 1e-5 figures at the same cost.

@@ -32,3 +32,17 @@ not run at seed 2 or at the other corners.
 The row stays in the pending list. The next step is to adopt longer comparison phases, or a
 faster recovery of the comparator and the OTA from the carry glitch, and to run both seeds
 at every corner.
+
+## After the review of the first circuit
+
+The review traced the errors to the comparator: its reset is open when the code moves, and
+the preamplifier kept the move's glitch until the strobe.
+
+4. Comparator preamplifier at 2.2 to 3.1 MHz with a two-stage latch (a 24 mV, 0.3 us glitch
+   now moves its threshold by at most 7.7 uV), drivers sized with their switches, schematic
+   ladder: 0.16 LSB worst at tt, seed 1 (reltol 1e-5). The sized drivers had made the glitch
+   larger (37 mV), see `leg-driver-carry-glitch.md`.
+5. The same small driver on every leg (glitch 8.5 mV at tt), the extracted ladder and the
+   faster OTA: 0.34 and 0.27 LSB at tt, seeds 1 and 2 (`signoff sim ... cal --corner tt`).
+6. Whole `signoff run` of commit 4571dbe: 0.22 and 0.27 LSB at tt, 0.40 and 0.42 LSB at
+   slow, 0.18 and 0.13 LSB at fast. Both carry rows are met at every corner.

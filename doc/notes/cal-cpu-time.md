@@ -13,9 +13,10 @@ the levers. The attempts below are runs of the whole circuit at tt, seed 1.
    analog clock delivered a few of them 6.4 ns late. `cal` checks the grid in every run.
    The shim reports a time reversal whenever ngspice rejects a step that the logic has
    already passed; the grid check shows that no output moved.
-2. Devices. The leg drivers went from 18 to 10 transistors, the sub-ladder's to 4, the OTA
-   from 209 to 106 devices and the comparator's selection logic by 24 transistors: 715 to
-   about 390 transistors in all.
+2. Devices. The make-before-break drivers of bits 6 to 11 went from 18 to 10 transistors,
+   the small legs' drivers to 4 and the sub-ladder's to one inverter, the OTA from 209 to
+   106 devices and the comparator's selection logic by 24 transistors: 715 to 304
+   transistors in all.
 3. Tolerances and integration. With reltol 1e-4 the trim residue read -18.0 uV against
    -7.2 uV at 1e-5, and words 10 and 11 moved by one and three steps (carry errors up to
    0.30 LSB apart), so the tolerances stay. reltol 1e-4 with chgtol 1e-16 reproduced the
