@@ -22,8 +22,8 @@ foreach line [split $output "\n"] {
         }
     }
 }
-if {$checks != 12} {
-    puts stderr "seq_cases: $checks of 12 checks ran"
+if {$checks != 13} {
+    puts stderr "seq_cases: $checks of 13 checks ran"
     exit 1
 }
 puts "checks = $checks"

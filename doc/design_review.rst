@@ -258,3 +258,67 @@ names the run that covers the fix; figures are from the schematic unless they sa
        slewing, and the charge grows with the area of that excursion. A faster OTA (40 uA
        tail, 160 um2 input pair, 200 uA output stage) cuts the tail from about 67 to 20 LSB.
      - ``settling`` (``settle``, every corner).
+
+Findings on the comparison timing
+---------------------------------
+
+The carry errors at slow traced back to levels that were still moving when the comparator
+sampled them. The longer comparison that fixes it changes the calibration sequence, so the
+changed timing was reviewed against the specification alone before it was built. R21 is the
+failing case, R22 to R25 are the review's findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R21
+     - Calibrated carry errors of -0.41 and +0.51 LSB at slow (seeds 1 and 2) and +0.14 to
+       +0.23 LSB on every bit at fast (``cal``, extracted ladder). After each code move the
+       output settled with a tail of about 0.25 us, the sub-ladder's slowest mode excited by
+       the summing-node glitch, and at slow the comparator's input path lagged the output with
+       about 0.24 us: two transmission gates in series pass the outputs at 0.557 V with 0.52 V
+       of gate drive. At the end of the store phase, 1.0 us after the move back to state B, the
+       comparator's input sat 196 uV below the output in the bit-11 search at slow, seed 1,
+       and the state-A level at the strobe still lacked about 30 uV. The offset search, in
+       which the code does not move, sees neither.
+     - Serious
+     - Store and compare phases of 6 clocks (1.5 us), so one comparison takes 14 clocks. The
+       same cal runs then give 0.07 and 0.17 LSB at slow, 0.11 and 0.06 LSB at tt and 0.11
+       and 0.09 LSB at fast, with ngspice_s within 2% of the 10-clock runs.
+     - ``carry_step_typical`` and ``carry_step`` (``cal``, two seeds, every corner, extracted
+       ladder).
+   * - R22
+     - A common 0.2 LSB bias cannot explain errors from -0.41 to +0.51 LSB at slow. Once the
+       tail is gone, bit 11 at slow, seed 1, was expected to move from -0.41 to about -0.55 LSB.
+     - Serious
+     - The run with the new timing gave -0.02 LSB on that bit. Its negative error came from
+       the input lag on the state-B level, which the longer store phase removes as well.
+     - ``carry_step`` at slow.
+   * - R23
+     - The residues are larger and slower than one 0.25 us time constant: at slow, state B at
+       the store end sat 22 to 30 uV above its settled value, with a slope that gives about
+       0.4 us, so 6 clocks were expected to leave 7 to 16 uV (up to 0.065 LSB).
+     - Moderate
+     - 6 clocks kept, 5 clocks dropped. The measured carry errors with 6 clocks stay within
+       0.17 LSB at every corner.
+     - ``carry_step`` at every corner.
+   * - R24
+     - CI was already at 154 CPU minutes against 150, and the longer comparison adds about 850
+       timepoints to a cal run.
+     - Moderate
+     - The extracted ladder's capacitors that join the same two nets are summed (3716 into
+       2259, ``scripts/prepare_extracted.tcl``). Over the first 60 us of a slow cal run this
+       took the transient from 191.6 to 170.1 s with the same timepoints.
+     - ``.ci/run`` prints its wall and CPU time; ``cal`` prints ``ngspice_s``.
+   * - R25
+     - The documents gave the calibration time for seven searches. There are eight (two trim
+       orders), 60 binary and 8 M tracking comparisons, so ready rises 237.9 us after rst_n
+       with M = 0 and 685.9 us with M = 16.
+     - Minor
+     - The README and the datasheet give 0.24 and 0.69 ms.
+     - ``tests/seq_tb.sv`` checks the time from rst_n to ready for M = 0 and M = 16.

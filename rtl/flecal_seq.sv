@@ -33,10 +33,10 @@ module flecal_seq #(
     localparam int          CLIP      = 320;
 
     // one comparison: store in state B, one guard clock, compare in state A, then the strobe
-    localparam int STORE_CLOCKS   = 4;
+    localparam int STORE_CLOCKS   = 6;
     localparam int EXTRA_CLOCKS   = 8;
     localparam int GUARD_CLOCKS   = 1;
-    localparam int COMPARE_CLOCKS = 4;
+    localparam int COMPARE_CLOCKS = 6;
 
     typedef enum logic [1:0] {WAITING, SEARCHING, READY} stage_t;
 

@@ -61,7 +61,7 @@ foreach tracking {0 16} {
             incr checks
         }
     }
-    count "sequencer M=$tracking finished its checks" [expr {$status == 0 && $checks == 12}] "status $status, $checks checks"
+    count "sequencer M=$tracking finished its checks" [expr {$status == 0 && $checks == 13}] "status $status, $checks checks"
 }
 
 # generated ladder netlists match their generator

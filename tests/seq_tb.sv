@@ -49,6 +49,12 @@ module seq_tb;
 
     int failures = 0;
 
+    // calibration time: 48 clocks of wait, 14 clocks a comparison and 8 more at the start of each of
+    // the 8 searches, which make 60 binary and 8 M tracking comparisons
+    real released;
+    real calibration_us;
+    real expected_us = (48.0 + 14.0 * (60.0 + 8.0 * M) + 64.0) * 0.25;
+
     task automatic check(input string what, input real got, input real want, input real tolerance);
         if (got < want - tolerance || got > want + tolerance) begin
             $display("FAIL %s: %f, expected %f", what, got, want);
@@ -69,12 +75,15 @@ module seq_tb;
 
         // a code loaded during calibration appears when ready rises
         #1000 rst_n = 1;
+        released = $realtime;
         #50000;
         @(negedge clk) begin data = 12'd1234; load = 1; end
         @(negedge clk) load = 0;
         wait (ready);
+        calibration_us = ($realtime - released) / 1000.0;
         @(negedge clk);
         check("code loaded before ready", real'(bits), 1234.0, 0.0);
+        check("calibration time in us", calibration_us, expected_us, 0.5);
 
         // trim null and corrected carries
         check("trim word", real'(trim), 256.0 + ota_offset_uv / trim_step_uv, 1.0);

@@ -90,4 +90,36 @@ test "floating nets: one that reaches a device fails" {
     expect_error {fingers::tie_floating "C0 island\nRfloat0 island 0 1e15" vss}
 }
 
+set wiring {* coupling split into pieces, in two subcircuits
+.subckt one a b c
+C0 a b 1.5e-15
+C1 b a 2.5f
+C2 a c 1e-16
+C3 a b 0.5e-15
+.ends one
+.subckt two a b
+C0 a b 7e-15
+.ends two}
+
+test "capacitors: pieces between the same nets summed, in place of the first" {
+    set merged [split [fingers::merge_capacitors $wiring] "\n"]
+    expect_near [llength [lsearch -all -regexp $merged {^C}]] 3 0
+    set first [lindex $merged [lsearch -regexp $merged {^C0 a b}]]
+    expect_near [expr {[fingers::number [lindex $first 3]] * 1e15}] 4.5 1e-9
+    expect_near [lsearch -regexp $merged {^C0 a b}] 2 0
+    expect_near [llength [lsearch -all -regexp $merged {^C2 a c 1e-16$}]] 1 0
+}
+
+test "capacitors: the same nets in another subcircuit stay apart" {
+    set merged [split [fingers::merge_capacitors $wiring] "\n"]
+    set last [lindex $merged [lindex [lsearch -all -regexp $merged {^C0 a b}] end]]
+    expect_near [expr {[fingers::number [lindex $last 3]] * 1e15}] 7.0 1e-9
+}
+
+test "capacitors: a garbled capacitor fails" {
+    expect_error {fingers::merge_capacitors "C0 a b"}
+    expect_error {fingers::merge_capacitors "C0 a b 1x"}
+    expect_error {fingers::merge_capacitors "C0 a b 1f extra"}
+}
+
 finish

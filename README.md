@@ -117,10 +117,11 @@ The ports of the top subcircuit `flecal` are listed below. Digital inputs swing 
 ## Calibration
 
 After rst_n rises the sequencer waits 12 us for the OTA, then runs these searches. One
-comparison takes 10 clocks: 1 us of store phase in state B, one guard clock in which the
-comparator has stopped sampling and the code has not moved yet, 1 us of compare phase in
+comparison takes 14 clocks: 1.5 us of store phase in state B, one guard clock in which the
+comparator has stopped sampling and the code has not moved yet, 1.5 us of compare phase in
 state A, then one clock of strobe, still in state A. The first comparison of a search gets
-2 us more of store phase.
+2 us more of store phase. Calibration ends 0.24 ms after rst_n rises with M = 0, and 0.69 ms
+with the default M = 16.
 
 | Search | State B | State A | Result |
 |---|---|---|---|
