@@ -40,7 +40,7 @@ op
 echo "gate levels $&v(xdut.g1p) $&v(xdut.g2p) $&v(xdut.lat_p) V"
 
 * Integrate from 100 kHz. Offset storage every comparison acts as correlated double
-* sampling 1.25 us apart and removes slower noise.
+* sampling 1.75 us apart and removes slower noise.
 * refer the output noise to the input by the passband gain
 ac dec 20 100k 100meg
 let response = mag(v(xdut.lat_p) - v(xdut.lat_n))

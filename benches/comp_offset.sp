@@ -8,10 +8,10 @@ ib ibias 0 5u
 * code move on the pulses, 1 kOhm and 5 pF each
 vbp bp 0 0.55
 vbn bn 0 0.55
-vxp xp bp pulse(0 0 1.25u 20n 20n 10u 20u)
-vxn xn bn pulse(0 0 1.25u 20n 20n 10u 20u)
-vgp gp xp pulse(0 0 1.25u 20n 20n 0.28u 20u)
-vgn gn xn pulse(0 0 1.25u 20n 20n 0.28u 20u)
+vxp xp bp pulse(0 0 1.75u 20n 20n 10u 20u)
+vxn xn bn pulse(0 0 1.75u 20n 20n 10u 20u)
+vgp gp xp pulse(0 0 1.75u 20n 20n 0.28u 20u)
+vgn gn xn pulse(0 0 1.75u 20n 20n 0.28u 20u)
 rsp gp in_p 1k
 rsn gn in_n 1k
 xloadp in_p 0 cap_cmim w=57.7u l=57.7u
@@ -27,8 +27,8 @@ rsumn sumn_s sum_n 100
 * the code move at 1.25 us, 1 us of compare phase, then the strobe
 vsense sense_s 0 0
 vswap swap_s 0 0
-vstore store_s 0 pulse({vdd} 0 1u 0.2n 0.2n 10u 20u)
-vstrobe strobe_s 0 pulse(0 {vdd} 2.25u 0.2n 0.2n 0.25u 20u)
+vstore store_s 0 pulse({vdd} 0 1.5u 0.2n 0.2n 10u 20u)
+vstrobe strobe_s 0 pulse(0 {vdd} 3.25u 0.2n 0.2n 0.25u 20u)
 rsense sense_s sense 1k
 rswap swap_s swap 1k
 rstore store_s store 1k
@@ -39,7 +39,7 @@ xdut in_p in_n sum_p sum_n sense store swap strobe dout ibias vdd 0 flecal_comp
 * one digital input as load
 xload dout dout_b vdd 0 flecal_comp_inv
 
-.options reltol=1e-4 method=gear
+.options reltol=1e-4 method=gear chgtol=1e-16 gmin=1e-13
 
 .control
 save v(dout) v(xdut.g1p) v(xdut.g1n) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)
@@ -51,19 +51,19 @@ save v(dout) v(xdut.g1p) v(xdut.g1n) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.
 echo "raw offset and gains: two runs at vb 0"
 set xon = 50e-6
 set xoff = -50e-6
-alter @vxp[pulse] = [ 0 25e-6 1.25u 20n 20n 10u 20u ]
-alter @vxn[pulse] = [ 0 -25e-6 1.25u 20n 20n 10u 20u ]
-tran 20n 2.33u
+alter @vxp[pulse] = [ 0 25e-6 1.75u 20n 20n 10u 20u ]
+alter @vxn[pulse] = [ 0 -25e-6 1.75u 20n 20n 10u 20u ]
+tran 20n 3.33u
 let gate = v(xdut.g1p) - v(xdut.g1n)
 let first = v(xdut.o1n) - v(xdut.o1p)
 let second = v(xdut.o2p) - v(xdut.o2n)
 let latch = v(xdut.lat_p) - v(xdut.lat_n)
-meas tran gate_on find gate at=2.24u
-meas tran first_on find first at=2.24u
-meas tran second_on find second at=2.24u
-meas tran latch_on find latch at=2.24u
-meas tran first_store find first at=0.99u
-meas tran second_store find second at=0.99u
+meas tran gate_on find gate at=3.24u
+meas tran first_on find first at=3.24u
+meas tran second_on find second at=3.24u
+meas tran latch_on find latch at=3.24u
+meas tran first_store find first at=1.49u
+meas tran second_store find second at=1.49u
 set gate_on = "$&gate_on"
 set first_on = "$&first_on"
 set second_on = "$&second_on"
@@ -71,17 +71,17 @@ set latch_on = "$&latch_on"
 set first_store = "$&first_store"
 set second_store = "$&second_store"
 
-alter @vxp[pulse] = [ 0 -25e-6 1.25u 20n 20n 10u 20u ]
-alter @vxn[pulse] = [ 0 25e-6 1.25u 20n 20n 10u 20u ]
-tran 20n 2.33u
+alter @vxp[pulse] = [ 0 -25e-6 1.75u 20n 20n 10u 20u ]
+alter @vxn[pulse] = [ 0 25e-6 1.75u 20n 20n 10u 20u ]
+tran 20n 3.33u
 let gate = v(xdut.g1p) - v(xdut.g1n)
 let first = v(xdut.o1n) - v(xdut.o1p)
 let second = v(xdut.o2p) - v(xdut.o2n)
 let latch = v(xdut.lat_p) - v(xdut.lat_n)
-meas tran gate_off find gate at=2.24u
-meas tran first_off find first at=2.24u
-meas tran second_off find second at=2.24u
-meas tran latch_off find latch at=2.24u
+meas tran gate_off find gate at=3.24u
+meas tran first_off find first at=3.24u
+meas tran second_off find second at=3.24u
+meas tran latch_off find latch at=3.24u
 
 * gains are taken from the preamplifier gate, so the input capacitor divider is left out
 let gain_first = ($first_on - first_off)/($gate_on - gate_off)
@@ -113,11 +113,11 @@ repeat 2
       let xh = xstep/2
       let xl = -xstep/2
       set xstep = "$&xstep"
-      alter @vxp[pulse] = [ 0 $&xh 1.25u 20n 20n 10u 20u ]
-      alter @vxn[pulse] = [ 0 $&xl 1.25u 20n 20n 10u 20u ]
-      tran 20n 2.33u
+      alter @vxp[pulse] = [ 0 $&xh 1.75u 20n 20n 10u 20u ]
+      alter @vxn[pulse] = [ 0 $&xl 1.75u 20n 20n 10u 20u ]
+      tran 20n 3.33u
       let latch = v(xdut.lat_p) - v(xdut.lat_n)
-      meas tran latch_at find latch at=2.24u
+      meas tran latch_at find latch at=3.24u
       set xlast = $xstep
       set latch_last = "$&latch_at"
       let decision = v(dout)[length(v(dout)) - 1]
@@ -163,34 +163,34 @@ foreach k 1 2 3 4 5 6
   alter vbn dc = $&vneg
   let gh = $glitch/2
   let gl = -$glitch/2
-  alter @vgp[pulse] = [ 0 $&gh 1.25u 20n 20n 0.28u 20u ]
-  alter @vgn[pulse] = [ 0 $&gl 1.25u 20n 20n 0.28u 20u ]
+  alter @vgp[pulse] = [ 0 $&gh 1.75u 20n 20n 0.28u 20u ]
+  alter @vgn[pulse] = [ 0 $&gl 1.75u 20n 20n 0.28u 20u ]
 
   let xh = $reference/2
   let xl = -$reference/2
-  alter @vxp[pulse] = [ 0 $&xh 1.25u 20n 20n 10u 20u ]
-  alter @vxn[pulse] = [ 0 $&xl 1.25u 20n 20n 10u 20u ]
-  tran 20n 2.33u
+  alter @vxp[pulse] = [ 0 $&xh 1.75u 20n 20n 10u 20u ]
+  alter @vxn[pulse] = [ 0 $&xl 1.75u 20n 20n 10u 20u ]
+  tran 20n 3.33u
   let latch = v(xdut.lat_p) - v(xdut.lat_n)
-  meas tran latch_at find latch at=2.24u
+  meas tran latch_at find latch at=3.24u
   let predicted = $reference - (latch_at - $latch_reference)/$slope
   set predicted = "$&predicted"
 
   let xstep = $predicted - 3e-6
   let xh = xstep/2
   let xl = -xstep/2
-  alter @vxp[pulse] = [ 0 $&xh 1.25u 20n 20n 10u 20u ]
-  alter @vxn[pulse] = [ 0 $&xl 1.25u 20n 20n 10u 20u ]
-  tran 20n 2.33u
+  alter @vxp[pulse] = [ 0 $&xh 1.75u 20n 20n 10u 20u ]
+  alter @vxn[pulse] = [ 0 $&xl 1.75u 20n 20n 10u 20u ]
+  tran 20n 3.33u
   let decision = v(dout)[length(v(dout)) - 1]
   set below = "$&decision"
 
   let xstep = $predicted + 3e-6
   let xh = xstep/2
   let xl = -xstep/2
-  alter @vxp[pulse] = [ 0 $&xh 1.25u 20n 20n 10u 20u ]
-  alter @vxn[pulse] = [ 0 $&xl 1.25u 20n 20n 10u 20u ]
-  tran 20n 2.33u
+  alter @vxp[pulse] = [ 0 $&xh 1.75u 20n 20n 10u 20u ]
+  alter @vxn[pulse] = [ 0 $&xl 1.75u 20n 20n 10u 20u ]
+  tran 20n 3.33u
   let decision = v(dout)[length(v(dout)) - 1]
   set above = "$&decision"
 
@@ -205,9 +205,9 @@ foreach k 1 2 3 4 5 6
       let xh = xstep/2
       let xl = -xstep/2
       set xstep = "$&xstep"
-      alter @vxp[pulse] = [ 0 $&xh 1.25u 20n 20n 10u 20u ]
-      alter @vxn[pulse] = [ 0 $&xl 1.25u 20n 20n 10u 20u ]
-      tran 20n 2.33u
+      alter @vxp[pulse] = [ 0 $&xh 1.75u 20n 20n 10u 20u ]
+      alter @vxn[pulse] = [ 0 $&xl 1.75u 20n 20n 10u 20u ]
+      tran 20n 3.33u
       let decision = v(dout)[length(v(dout)) - 1]
       if decision > 0.5
         set hi = $xstep

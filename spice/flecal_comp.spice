@@ -12,10 +12,15 @@ xmpa mid a vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xmpb out b mid vdd sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 .ends flecal_comp_nor2
 
-* input transmission gate, both devices needed from 0.3 to 0.8 V at the slow corner
-.subckt flecal_comp_tg a b on on_b vdd vss
-xmn a on b vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xmp a on_b b vdd sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+* input transmission gate
+* The PMOS sits in a well of its own tied to side a, because with its well at vdd the body
+* effect left a 4u PMOS at 35 kOhm at 0.56 V, slow. It is built from 4 um fingers, since
+* wider single fingers of this model gain little or conduct less. 16u gives 2.6 kOhm.
+* The 4u NMOS carries the low end of the output range (2.1 kOhm at 0.43 V) and the
+* summing nodes.
+.subckt flecal_comp_tg a b on on_b well vss
+xmn a on b vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmp a on_b b well sg13_lv_pmos w=16u l=0.13u ng=4 as=3.04p ad=4.24p ps=17.52u pd=26.12u
 .ends flecal_comp_tg
 
 * one preamplifier stage, PMOS pair with sink and resistor loads
@@ -60,15 +65,18 @@ xistore1 store store_b vdd vss flecal_comp_inv
 xistore2 store_b reset vdd vss flecal_comp_inv
 xistrobe strobe strobe_b vdd vss flecal_comp_inv
 
-* select the outputs or the summing nodes, then swap the pair
-xtgop in_p pick_p sense_b sense vdd vss flecal_comp_tg
-xtgsp sum_p pick_p sense sense_b vdd vss flecal_comp_tg
-xtgon in_n pick_n sense_b sense vdd vss flecal_comp_tg
-xtgsn sum_n pick_n sense sense_b vdd vss flecal_comp_tg
-xtgpp pick_p top_p swap_b swap vdd vss flecal_comp_tg
-xtgnp pick_n top_p swap swap_b vdd vss flecal_comp_tg
-xtgnn pick_n top_n swap_b swap vdd vss flecal_comp_tg
-xtgpn pick_p top_n swap swap_b vdd vss flecal_comp_tg
+* select the outputs or the summing nodes
+* The summing nodes sit at 0.3 V, where an NMOS alone conducts (2u, 1.4 kOhm at slow).
+xtgop in_p pick_p sense_b sense in_p vss flecal_comp_tg
+xtgon in_n pick_n sense_b sense in_n vss flecal_comp_tg
+xmsp sum_p sense pick_p vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmsn sum_n sense pick_n vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+
+* swap the pair
+xtgpp pick_p top_p swap_b swap pick_p vss flecal_comp_tg
+xtgpn pick_p top_n swap swap_b pick_p vss flecal_comp_tg
+xtgnp pick_n top_p swap swap_b pick_n vss flecal_comp_tg
+xtgnn pick_n top_n swap_b swap pick_n vss flecal_comp_tg
 
 * input capacitors, 2 pF a side
 xcinp top_p g1p cap_cmim w=36u l=36u
@@ -77,6 +85,11 @@ xcinn top_n g1n cap_cmim w=36u l=36u
 * reset switches, minimum size against charge injection
 xs1p g1p reset vref vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 xs1n g1n reset vref vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+
+* Short g1p to g1n while storing, because the reset switches alone are 15 kOhm each at
+* slow. The short is kept to 1u, since its charge splits between the sides by the input
+* levels: a 3u short moved the threshold by 10 uV between vb 0 and 0.25 V (ss, bcs).
+xs1d g1p reset g1n vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * first stage, 20 uA, large pair for noise and flicker
 xstage1 g1p g1n o1p o1n ibias nbias vdd vss flecal_comp_stage wi=20u li=1u wt=16u wk=4u lr=150u
