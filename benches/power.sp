@@ -11,9 +11,9 @@ vreference vcm_source 0 pwl(0 0 1u 0.55)
 rreference vcm_source vcm 1k
 ireference vdd ibias pwl(0 0 1u 10u)
 
-* one comparison every 2 us: store for four clocks, strobe in the last
-vstore store_source 0 pulse(0 {vdd} 2.01u 0.2n 0.2n 999.8n 2u)
-vstrobe strobe_source 0 pulse(0 {vdd} 3.76u 0.2n 0.2n 249.8n 2u)
+* one comparison every 14 clocks: store for six, strobe in the last
+vstore store_source 0 pulse(0 {vdd} 2.01u 0.2n 0.2n 1499.8n 3.5u)
+vstrobe strobe_source 0 pulse(0 {vdd} 5.26u 0.2n 0.2n 249.8n 3.5u)
 
 * circuit at code 2048, sub-ladder 512, trim 256
 xdut out_p out_n vcm ibias
@@ -64,10 +64,10 @@ xdout_load dout 0 cparasitic c=20f
 .options reltol=1e-4 method=gear
 .control
 save vdd i(vsupply) dout
-tran 1n 18.01u 0 20n uic
+tran 1n 17.01u 0 20n uic
 echo "power: transient done"
 let supply_power = -v(vdd) * i(vsupply)
-meas tran power_avg avg supply_power from=10.01u to=18.01u
+meas tran power_avg avg supply_power from=10.01u to=17.01u
 let supply_mw = power_avg * 1e3
 echo "supply_mw = $&supply_mw"
 .endc

@@ -46,3 +46,13 @@ the preamplifier kept the move's glitch until the strobe.
    faster OTA: 0.34 and 0.27 LSB at tt, seeds 1 and 2 (`signoff sim ... cal --corner tt`).
 6. Whole `signoff run` of commit 4571dbe: 0.22 and 0.27 LSB at tt, 0.40 and 0.42 LSB at
    slow, 0.18 and 0.13 LSB at fast. Both carry rows are met at every corner.
+7. The next CI run, with plain drivers on the small legs, missed carry_step at slow (0.51 LSB,
+   seed 2). The 100 ns output samples of that run show why. After each move to state A the
+   output rose with a time constant of about 0.25 us and still lacked about 30 uV at the
+   strobe, and after each move back to state B it was still drifting at the end of the store
+   phase. At slow the comparator's input followed the output with a lag of about 0.24 us as
+   well, 196 uV below it at the store end of the bit-11 search (seed 1). The offset search
+   sees none of this, because its code does not move. With store and compare phases of
+   1.5 us (14 clocks a comparison) the same runs give 0.11 and 0.06 LSB at tt, 0.07 and
+   0.17 LSB at slow and 0.11 and 0.09 LSB at fast (`signoff sim ... cal --corner
+   tt,slow,fast --samples 2`, extracted ladder).

@@ -25,6 +25,12 @@ the levers. The attempts below are runs of the whole circuit at tt, seed 1.
    words as gear and carry errors within 0.001 LSB, with 42,182 timepoints in 1441 s
    against 55,603 in 1751 s (run side by side on a loaded machine).
 
+4. Extracted capacitors. Magic writes the ladder's coupling as 3716 capacitors, many of them
+   pieces between the same two nets. Summing those (2259 remain, the same 6934 fF) took the
+   first 60 us of a slow cal run from 191.6 to 170.1 s with the same 6870 accepted
+   timepoints (`rusage all`: 31,700 iterations, 2042 rejected timepoints, matrix load 132 s
+   against 119 s). The words and carry errors of both tt seeds came out the same.
+
 Timepoints gather after the logic's edges: a comparison of ten clocks takes about 460 of
 them at 1e-5, about 140 when the code moves back with the store phase, 110 to 190 when it
 moves to state A, 125 at the strobe and 40 at the end of the store phase, against 4 to 12 in
