@@ -2,8 +2,8 @@
 .subckt flecal_ota in_p in_n out_p out_n vcm ibias ibias_comp t0 t1 t2 t3 t4 t5 t6 t7 t8 vdd vss
 
 * Mirrored devices and their masters share one finger width (5 um, 2.8 um in the output pmos and
-* its sense replicas, 1 um in the trim diode and units), because the kit's current per micron
-* changes with finger width and a ratio would otherwise be off by up to 30%.
+* its sense replicas, 2 um and 1 um in the trim reference and units), because the kit's current per
+* micron changes with finger width and a ratio would otherwise be off by up to 30%.
 
 * bias mirrors from the 10 uA input
 Xnbias ibias ibias vss vss sg13_lv_nmos w=10u l=4u ng=2 as=3p ad=3p ps=20.6u pd=20.6u  $ input diode
@@ -107,19 +107,12 @@ Xcint ci vss cap_cmim w=57u l=57u  $ about 5 pF
 Xpci cmz ci vdd vdd sg13_lv_pmos w=4u l=2u as=1.2p ad=1.2p ps=8.6u pd=8.6u  $ adds to the cmfb current
 
 * offset trim reference
-* The input pair runs near weak inversion, so its transconductance falls as 1/T at a fixed tail
-* current. The trim current is the gate-source voltage of Xntrg across Xrtr, which falls with
-* temperature and is higher at ss than at ff, so the trim range holds over the corners. Xntrg has
-* its current from the pmos bias, so the reference has no zero-current state and needs no start-up.
+* The reference is one finger of the tail's bias, so the trim current keeps its ratio to the
+* input pair's current, and the trim range follows the pair's transconductance over the corners.
 Xptrm trm pb vdd vdd sg13_lv_pmos w=5u l=2u as=1.5p ad=1.5p ps=10.6u pd=10.6u  $ 2.5 uA
-Xntrg trm trs vss vss sg13_lv_nmos w=5u l=6u as=1.5p ad=1.5p ps=10.6u pd=10.6u  $ 0.32 V at tt, long to set its temperature coefficient
-Xntrf vtr trm trs vss sg13_lv_nmos w=5u l=1u as=1.5p ad=1.5p ps=10.6u pd=10.6u
-Xrtr trs vss vss rppd w=1u l=473u b=0  $ 123 kOhm, 2.6 uA at tt
-Xptref vtr vtr vdd vdd sg13_lv_pmos w=60u l=10u ng=60 as=18p ad=18p ps=120.6u pd=120.6u  $ unit current is 1/60 of this diode
-
-* Keep Xctr on trm. The loop through Xntrg and Xntrf has a second pole at trs near its unity-gain
-* frequency and rings without it.
-Xctr trm vss cap_cmim w=13u l=13u  $ 0.26 pF, 77 deg phase margin
+Xntrd trm trm vss vss sg13_lv_nmos w=8u l=4u ng=4 as=2.4p ad=2.4p ps=16.6u pd=16.6u
+Xntrs vtr trm vss vss sg13_lv_nmos w=2u l=4u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ 1/4 of the reference
+Xptref vtr vtr vdd vdd sg13_lv_pmos w=15u l=10u ng=15 as=4.5p ad=4.5p ps=30.6u pd=30.6u  $ unit current is 1/15 of this diode
 
 * trim bits, binary units steered into the folded nodes
 * Bits 0 to 3 and the half step are single fingers of 2 to 16 times the unit length in place of

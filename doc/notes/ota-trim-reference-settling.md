@@ -7,7 +7,5 @@ moved every carry comparison. The node behind it was the trim reference `vtr`: a
 60 nA through eight stacked NMOS charged the 77 trim unit gates (about 5 pF) and was still
 falling 20 us after the supply ramp.
 
-The reference then ran at 1 uA from two NMOS into a diode 16 times wider, so the unit
-currents were unchanged and the node settled within the 12 us power-up wait. The present
-reference, described in the note on the trim range, runs 2.6 uA at tt into a diode of 60 unit
-fingers, and vtr is within 1 mV of its final value 1.9 us after the supply ramp starts.
+The reference now runs at 1 uA from two NMOS into a diode 16 times wider, so the unit
+currents are unchanged and the node settles within the 12 us power-up wait.
