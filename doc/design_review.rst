@@ -259,13 +259,13 @@ names the run that covers the fix; figures are from the schematic unless they sa
        tail, 160 um2 input pair, 200 uA output stage) cuts the tail from about 67 to 20 LSB.
      - ``settling`` (``settle``, every corner).
 
-Findings on the comparison timing
----------------------------------
+Findings of the corner runs
+---------------------------
 
 The carry errors at slow traced back to levels that were still moving when the comparator
 sampled them. The longer comparison that fixes it changes the calibration sequence, so the
 changed timing was reviewed against the specification alone before it was built. R21 is the
-failing case, R22 to R25 are the review's findings.
+failing case, R22 to R25 are the review's findings, and R26 is a miss of the same corner runs.
 
 .. list-table::
    :header-rows: 1
@@ -289,7 +289,11 @@ failing case, R22 to R25 are the review's findings.
      - Serious
      - Store and compare phases of 6 clocks (1.5 us), so one comparison takes 14 clocks. The
        same cal runs then give 0.07 and 0.17 LSB at slow, 0.11 and 0.06 LSB at tt and 0.11
-       and 0.09 LSB at fast, with ngspice_s within 2% of the 10-clock runs.
+       and 0.09 LSB at fast, with ngspice_s within 2% of the 10-clock runs. The comparator's
+       input gates were mended as well: each PMOS has its well tied to its signal side and is
+       16u in 4 um fingers, the summing nodes pass through an NMOS alone, and a 1u switch
+       shorts the preamplifier's inputs while storing. ``comp_input`` reads 19.1 ns at slow
+       against 239.8 ns before, and at most 14.2 ns at the crossed corners.
      - ``carry_step_typical`` and ``carry_step`` (``cal``, two seeds, every corner, extracted
        ladder).
    * - R22
@@ -322,3 +326,19 @@ failing case, R22 to R25 are the review's findings.
      - Minor
      - The README and the datasheet give 0.24 and 0.69 ms.
      - ``tests/seq_tb.sv`` checks the time from rst_n to ready for M = 0 and M = 16.
+   * - R26
+     - Trim residue of -20.6 uV at fast, seed 2, against 15 uV, in the CI run before the
+       comparator's input gates were mended. ``cal`` searches the trim with no dithering, so up
+       to one step stays between the summing nodes, and the step is 17.9 uV at fast. The trim
+       current keeps a fixed ratio to the tail current, while the input pair's
+       transconductance near weak inversion falls as 1/T, so the range grows from +-2.79 mV at
+       slow to +-4.46 mV at fast.
+     - Serious
+     - Not fixed yet. A reference that holds an NMOS gate-source voltage across an rppd
+       resistor gave steps of 10.0, 11.5 and 12.1 uV at slow, tt and fast in ``ota_trim``, but
+       with it the whole circuit's operating point no longer converged by Newton's method in
+       ``loop`` (tt at code 4095, slow at code 2048, whatever the nodesets), so it was not
+       adopted (``doc/notes/ota-trim-range.md``). With the present draws every residue lies
+       within 8.4 uV.
+     - ``trim_residue`` (``cal``, two seeds, every corner); the open item stands in
+       ``signoff/pending``.

@@ -82,7 +82,7 @@ everything that failed is on the pending list.
 | flecal_drive | spice/flecal_drive.spice | make-before-break driver of one leg, bits 6 to 11 |
 | flecal_drive_small | spice/flecal_drive_small.spice | two-inverter driver of bits 0 to 5 and the termination |
 | flecal_ota | spice/flecal_ota.spice | two-stage Miller OTA, PMOS input, folded cascode, CMFB on the output stage, 9-bit offset trim from the tail's bias |
-| flecal_comp | spice/flecal_comp.spice | input selection and swap, series input capacitors, two-stage preamplifier with output offset storage, two-stage latch |
+| flecal_comp | spice/flecal_comp.spice | input selection and swap (PMOS wells tied to the signal, under 20 ns at slow), series input capacitors, two-stage preamplifier with output offset storage, two-stage latch |
 | flecal | spice/flecal.spice | top subcircuit that connects the blocks |
 | flecal_seq | rtl/flecal_seq.sv | sequencer, data register and correction adder |
 

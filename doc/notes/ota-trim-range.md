@@ -30,3 +30,33 @@ Words 255, 256 and 257 give -14.4, +1.2 and +14.4 uV at tt, and the same even st
 fast. The own rows trim_range_low and trim_range_high hold each end beyond 2.4 mV at every
 corner. Note that the step at fast is 17.9 uV, so a search that ends within half a step leaves
 up to 9 uV between the summing nodes against the 15 uV of the trim residue row.
+
+## A reference that follows the input pair, not adopted
+
+With no dithering in `cal`, up to one trim step stays between the summing nodes, and at fast
+the step is larger than the 15 uV of the trim_residue row. One CI run read -20.6 uV at fast,
+seed 2. A reference of the form Vgs/R was designed for it: an NMOS (5 x 6 um) takes 2.5 uA from
+one finger of the tail's bias, a follower holds its gate-source voltage across an rppd resistor
+(1 x 473 um, about 123 kOhm), and the resistor current feeds the units' diode. The voltage falls
+with temperature and is higher at ss than at ff, which cancels most of the pair's 1/T. Without
+mismatch, ota_trim gave these ranges and steps on the schematic:
+
+| Corner | Range (uV) | Step (uV) |
+|---|---|---|
+| tt | -2915 to +2903 | 11.45 |
+| slow | -2669 to +2658 | 10.01 |
+| fast | -3030 to +3017 | 12.06 |
+| ff_low_supply | -3088 to +3075 | 12.03 |
+| ss_high_supply | -2569 to +2558 | 10.14 |
+| tt_passives_wcs | -2652 to +2640 | 10.40 |
+| tt_passives_bcs | -3237 to +3224 | 12.72 |
+| ss_passives_bcs | -3259 to +3246 | 12.22 |
+| ff_passives_wcs | -2483 to +2472 | 9.82 |
+
+The rppd spread of +-10% (234, 260 and 286 Ohm/sq) is then the limit. With this reference the
+whole circuit's operating point in `loop` needed ngspice's transient fallback at tt (code 4095)
+and at slow (code 2048, and before each of its AC runs). Nodesets at the reference's own
+voltages, more gmin or source steps, longer iteration limits and a 1e12 Ohm shunt on every node
+did not help, and the earlier reference converges with the same deck. The reference was
+therefore left out, and the trim step at fast stays at 17.9 uV. The residues of the present
+draws lie within 8.4 uV at every corner, and the item stands in `signoff/pending`.
