@@ -110,6 +110,9 @@ iinject_cm 0 xdut.xota.cmg dc 0 ac 0
 .nodeset v(xdut.xcomp.q)=0 v(xdut.xcomp.q_b)={vdd} v(xdut.xcomp.lq_p)={vdd} v(xdut.xcomp.lq_n)={vdd}
 + v(xdut.xcomp.xb_p)={vdd} v(xdut.xcomp.xb_n)={vdd} v(xdut.xcomp.di_p)=0 v(xdut.xcomp.di_n)=0
 + v(xdut.xcomp.down)=0 v(xdut.xcomp.up)=0 v(dout)=0
+* The comparator's input gates have their wells on the signal, so its input nodes follow the outputs.
+.nodeset v(xdut.xcomp.pick_p)={0.555 - 0.25 * (1 - 2 * code_span)} v(xdut.xcomp.top_p)={0.555 - 0.25 * (1 - 2 * code_span)}
++ v(xdut.xcomp.pick_n)={0.555 + 0.25 * (1 - 2 * code_span)} v(xdut.xcomp.top_n)={0.555 + 0.25 * (1 - 2 * code_span)}
 
 .options reltol=1e-4 method=gear itl1=500
 .control
