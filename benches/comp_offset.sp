@@ -23,8 +23,8 @@ vsumn sumn_s 0 0.296
 rsump sump_s sum_p 100
 rsumn sumn_s sum_n 100
 
-* controls through 1 kOhm in the sequencer's timing: store for 1 us, one guard clock,
-* the code move at 1.25 us, 1 us of compare phase, then the strobe
+* controls through 1 kOhm in the sequencer's timing: store for 1.5 us, one guard clock,
+* the code move at 1.75 us, 1.5 us of compare phase, then the strobe
 vsense sense_s 0 0
 vswap swap_s 0 0
 vstore store_s 0 pulse({vdd} 0 1.5u 0.2n 0.2n 10u 20u)

@@ -182,8 +182,9 @@ names the run that covers the fix; figures are from the schematic unless they sa
        codes step in rising order in 3 us windows. The tolerances stay: reltol 1e-4 changed
        the trim residue from -7.2 to -18.0 uV and two words by up to three steps at tt,
        seed 1, and reltol 1e-4 with chgtol 1e-16 gave the 1e-5 figures at the same cost.
-     - ``cal`` prints ``ngspice_s``; ``.ci/run`` prints its wall and CPU time. The 6 CPU
-       minute aim for one ``cal`` run is not met (``signoff/pending``).
+     - ``cal`` prints ``ngspice_s``; ``.ci/run`` prints its wall and CPU time. The CI run of
+       commit 0b0daeb took 18.2 minutes and 115 CPU minutes on 8 cores, and each ``cal`` run
+       802 to 867 s. The 6 CPU minute aim for one ``cal`` run is not met (``signoff/pending``).
    * - R12
      - ``loop.sp`` held three copies of the circuit in one operating point, which did not
        converge at slow in 30 minutes, and it rebuilt the top's wiring.

@@ -33,7 +33,7 @@ plot settle using ($1*1e6):2 with lines lw 1 notitle
 # (signoff sim benches/blocks/blocks.toml carry_glitch --corner slow --out build/glitch_slow)
 glitch = "build/glitch_slow/spec/carry_glitch/slow/carry_glitch.txt"
 set output "doc/plots/carry_glitch_slow.png"
-set title "Move from 2047 to 2048 at 12.75 us, strobe at 14.25 us, slow (carry_glitch, extracted ladder)"
+set title "Move from 2047 to 2048 at 12.75 us, strobe at 14.25 us, slow (carry_glitch, schematic)"
 set xlabel "time from the move (us)"
 set ylabel "mV"
 set xrange [-0.25:1.55]

@@ -25,32 +25,38 @@ a correction word for each. In operation the words of the active bits are summed
 
 ## Results
 
-Every figure below comes from the schematic, because no block is drawn yet, and names the
-bench that made it.
+The figures below come from the `.ci/run` of commit 0b0daeb on a clean clone, which ran
+`signoff run` on `signoff/flecal.toml` and `signoff/flecal_ladder.toml` at tt (1.2 V, 27 C),
+slow (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, 85 C). The ladder is drawn, and the
+whole-circuit benches (cal, settle, loop, startup, power) simulate its extraction with the
+other blocks as schematics. The comparator and OTA block benches are schematic. Rows with
+seeds draw the kit's mismatch at fixed seeds 1, 2 and so on.
 
-The corner runs are those of one `signoff run signoff/flecal.toml` on a clean clone
-(tt: 1.2 V, 27 C; slow: ss, 1.08 V, -40 C; fast: ff, 1.32 V, 85 C). Rows with seeds draw
-the kit's mismatch at fixed seeds 1, 2 and so on.
+| Figure | Limit | tt | slow | fast | Bench | Netlist | Status |
+|---|---|---|---|---|---|---|---|
+| Calibrated carry step error, worst of bits 7 to 11, seeds 1 and 2 | 0.5 LSB | 0.084, 0.130 | 0.102, 0.109 | 0.146, 0.133 | cal | extracted ladder | met |
+| Voltage between the summing nodes after the trim, seeds 1 and 2 | +-15 uV | -6.39, -7.75 uV | -8.36, 0.00 uV | -4.58, +1.07 uV | cal | extracted ladder | met (own row) |
+| Full-scale settling to 0.5 LSB, 5 pF per side | 2 us | 1.33 us | 1.35 us | 1.25 us | settle | extracted ladder | met |
+| Differential phase margin, worst of codes 0, 2048, 4095 | 60 deg | 74.0 deg | 82.7 deg | 65.2 deg | loop | extracted ladder | met |
+| Common-mode phase margin, worst of the three codes | 60 deg | 73.9 deg | 79.1 deg | 68.4 deg | loop | extracted ladder | met |
+| OTA open-loop DC gain, worst of the three codes | 90 dB (plan) | 100.4 dB | 100.8 dB | 94.6 dB | loop | extracted ladder | printed |
+| Start-up from outputs held at vdd and at vss, and after a 100 us ramp | 10 us | 3.58 us | 3.52 us | 3.39 us | startup | extracted ladder | met |
+| Supply power, comparator running | 1.2 mW | 0.820 mW | | | power | extracted ladder | met |
+| Comparator offset after storage, worst of 10 seeds | 100 uV | 18.5 uV | 13.3 uV | 28.7 uV | comp_offset | schematic | met |
+| Comparator offset before storage, worst of 10 seeds | printed | 4066 uV | 4242 uV | 3905 uV | comp_offset | schematic | printed |
+| Comparator threshold shift from a 24 mV, 0.3 us glitch, worst of 10 seeds | 12 uV | 1.93 uV | 0.54 uV | 7.27 uV | comp_offset | schematic | met (own row) |
+| Comparator input noise, .noise estimate with kT/C | 40 uV (stretch) | 81.5 uV | | | comp_noise | schematic | missed |
+| OTA trim range, words 0 and 511 | +-2.4 mV | -3673, +3658 uV | -2793, +2782 uV | -4464, +4444 uV | ota_trim | schematic | met (own rows) |
 
-| Figure | Limit | tt | slow | fast | Bench | Status |
-|---|---|---|---|---|---|---|
-| Calibrated carry step error, worst of bits 7 to 11 | 0.5 LSB | 0.88, 1.00 (seeds 1, 2) | 1.31, 1.45 | 0.13, 0.07 | cal | missed at tt and slow |
-| Voltage between the summing nodes after the trim | +-15 uV | -6.0, -3.1 uV | -5.5, -7.1 uV | +7.6, -8.1 uV | cal | met (own row) |
-| Full-scale settling to 0.5 LSB, 5 pF per side | 2 us | 2.00 us | 2.20 us | 1.81 us | settle | missed at slow |
-| Differential phase margin, worst of codes 0, 2048, 4095 | 60 deg | 68.1 deg | not measured | 63.9 deg | loop | slow does not converge |
-| Common-mode phase margin, worst of the three codes | 60 deg | 76.2 deg | not measured | 75.7 deg | loop | slow does not converge |
-| OTA open-loop DC gain | 90 dB (plan) | 92.9 dB | not measured | 88.1 dB | loop | printed |
-| Start-up from outputs at vdd and at vss | 10 us | 0.22 us | 0.68 us | 0.17 us | startup | met |
-| Supply power, comparator running | 1.2 mW | 0.41 mW | | | power | met |
-| Comparator offset after storage, worst of 10 seeds | 100 uV | 75.5 uV | 46.5 uV | 270.5 uV | comp_offset | missed at fast |
-| Comparator offset before storage, worst of 10 seeds | printed | 2390 uV | 2358 uV | 2421 uV | comp_offset | printed |
-| Comparator input noise, .noise estimate with kT/C | 40 uV (stretch) | 71.6 uV | | | comp_noise | missed |
+The end-point LSB of the typical run with seed 1 is 243.5 uV. The drawn ladder has zero DRC
+errors and matches its schematic in LVS (`signoff/flecal_ladder.toml`). Its settling row stays
+open there only because the other blocks are not drawn yet. One `cal` run took 802 to 867 s
+of ngspice time, and the whole `.ci/run` 18.2 minutes of wall time and 115 CPU minutes on 8
+cores.
 
-The end-point LSB of the typical run with seed 1 is 237.0 uV. The model rows (INL, DNL,
-SNDR and the model's agreement with the transistors), the sequencer's bench and flow, and
-the drawn ladder are not built yet.
-
-Rows that are not met, and parts that are not built yet, are listed in `signoff/pending`.
+The model rows (INL, DNL, SNDR and the model's agreement with the transistors), the
+sequencer's own bench and flow, and the other blocks' layouts are not built yet. Rows that are
+not met, and parts that are not built yet, are listed in `signoff/pending`.
 
 ## Getting started
 

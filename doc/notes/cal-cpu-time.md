@@ -36,5 +36,7 @@ them at 1e-5, about 140 when the code moves back with the store phase, 110 to 19
 moves to state A, 125 at the strobe and 40 at the end of the store phase, against 4 to 12 in
 a quiet clock. Sixty comparisons make most of the run.
 
-The aim of 6 CPU minutes for one run is not met: the last runs at tt took between 24 and
-32 minutes each on a loaded machine. The row stays in the pending list.
+The aim of 6 CPU minutes for one run is not met. In the CI run of commit 0b0daeb on a clean
+clone, with 14-clock comparisons, each of the six `cal` runs took 802 to 867 s of ngspice time,
+and the whole `.ci/run` took 18.2 minutes of wall time and 115 CPU minutes on 8 cores. The row
+stays in the pending list.
