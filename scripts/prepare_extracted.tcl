@@ -150,7 +150,8 @@ proc fingers::merge_capacitors {text} {
     set sums [dict create]
     set first [dict create]
     set keys {}
-    foreach line [lines $text] {
+    set all [lines $text]
+    foreach line $all {
         if {[regexp -nocase {^\.(subckt|ends)\M} $line]} {
             incr block
         }
@@ -174,7 +175,7 @@ proc fingers::merge_capacitors {text} {
     # write each sum where its first capacitor stood
     set result {}
     set written [dict create]
-    foreach line [lines $text] key $keys {
+    foreach line $all key $keys {
         if {$key eq ""} {
             lappend result $line
         } elseif {![dict exists $written $key]} {
