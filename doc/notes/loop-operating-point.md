@@ -14,3 +14,10 @@ on every driver's g_p and g_n, on both sides of the output latch and on the latc
 it, and on the OTA's inner nodes with their slow, typical and fast values. The operating point
 of each code then converges by Newton's method alone at every corner, in about 8 s, and the
 whole bench takes about 2.5 minutes a corner.
+
+Once the comparator's input gates had their PMOS wells tied to the signal, the operating point
+at slow, code 4095, needed the transient fallback again (`signoff sim signoff/flecal.toml loop
+--corner tt,slow,fast`). At that code the outputs sit 0.5 V apart, so the well of one off gate
+starts from a forward-biased junction. Nodesets on the comparator's pick and top nodes, which
+follow the outputs with sense and swap low, let every code converge by Newton's method again at
+tt, slow and fast, and the bench then took about 2 minutes for all three corners on 3 cores.
