@@ -5,7 +5,7 @@ CONFIG  := signoff/flecal.toml
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON  ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all cal test check rtl clean plots layout extract layout-plot
+.PHONY: all cal test check rtl clean plots layout extract layout-plot flow
 
 # typical whole-circuit calibration: carries, words and settled codes
 all: cal
@@ -40,6 +40,10 @@ extract: build/extracted/flecal_ladder_prepared.spice
 build/extracted/flecal_ladder_prepared.spice: build/layout/flecal_ladder.gds scripts/prepare_extracted.tcl
 	$(SIGNOFF) extract layout/extract.toml flecal_ladder
 	tclsh scripts/prepare_extracted.tcl build/extracted/flecal_ladder.spice $@ vss
+
+# sequencer through the OpenROAD flow, with its routing and slack figures
+flow:
+	tclsh flow/flow.tcl
 
 clean:
 	rm -rf build
