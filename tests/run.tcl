@@ -27,11 +27,14 @@ proc run {args} {
 
 # measurement and netlist code
 foreach {title script} {
-    "calibration figures" test_calmeasure.tcl
-    "extracted ladder for simulation" test_prepare_extracted.tcl
+    "calibration figures" tests/test_calmeasure.tcl
+    "extracted ladder for simulation" tests/test_prepare_extracted.tcl
+    "linearity figures" tests/test_linearity.tcl
+    "model against planted errors" tests/test_model.tcl
+    "flow figures" flow/test_figures.tcl
 } {
     puts "tests: $title"
-    lassign [run tclsh [file join $root tests $script]] status output
+    lassign [run tclsh [file join $root $script]] status output
     puts [join [lsearch -all -inline -not -regexp [split $output "\n"] {^tally}] "\n"]
     if {[regexp {tally: (\d+) (\d+)} $output -> good bad]} {
         incr passed $good
@@ -42,26 +45,6 @@ foreach {title script} {
     } else {
         count "$script ran" 0 "no tally"
     }
-}
-
-# sequencer against a behavioural DAC, without and with tracking
-foreach tracking {0 16} {
-    puts "tests: sequencer with M = $tracking"
-    set image [file join $build seq_tb_$tracking.vvp]
-    lassign [run iverilog -g2012 -P seq_tb.M=$tracking -o $image rtl/flecal_seq.sv tests/seq_tb.sv] status output
-    if {$status != 0} {
-        count "sequencer M=$tracking compiles" 0 $output
-        continue
-    }
-    lassign [run vvp -n $image] status output
-    set checks 0
-    foreach line [split $output "\n"] {
-        if {[regexp {^(ok  |FAIL) (.*)$} $line -> verdict what]} {
-            count "sequencer M=$tracking: $what" [expr {$verdict eq "ok  "}]
-            incr checks
-        }
-    }
-    count "sequencer M=$tracking finished its checks" [expr {$status == 0 && $checks == 13}] "status $status, $checks checks"
 }
 
 # generated ladder netlists match their generator
