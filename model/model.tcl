@@ -22,6 +22,13 @@ proc figure {name value {format %.4f}} {
 
 if {[catch {
     set folder [parameters::setting SIGNOFF_DIR]
+    if {!$parameters_only} {
+        foreach file {model/flecal_model.sv model/flecal_model_tb.sv model/linearity.tcl} {
+            if {![file exists [file join $root $file]]} {
+                error "$file is missing"
+            }
+        }
+    }
     puts "model: block simulations at [parameters::setting SIGNOFF_CORNER], seed [parameters::setting SIGNOFF_SEED]"
 
     # parameters from this sample's blocks
@@ -46,11 +53,6 @@ if {[catch {
     }
 
     # compile and run the model with the sequencer
-    foreach file {model/flecal_model.sv model/flecal_model_tb.sv model/linearity.tcl} {
-        if {![file exists [file join $root $file]]} {
-            error "$file is missing"
-        }
-    }
     puts "model: compiling"
     set image [file join $folder model.vvp]
     run_logged $folder iverilog.log iverilog -g2012 -o $image \

@@ -8,7 +8,7 @@ namespace eval parameters {
     variable off_level -0.4
 
     # ladder identification limits
-    # A pair's cross terms differ by the switches' transconductance, under 0.1% with the gates
+    # A pair's cross terms differ by the switches' transconductance, under 0.2% with the gates
     # stepped along with their summing node. A leg's small-signal value differs from its value at
     # the operating point by the switch's nonlinearity and the mismatch of its two switches, up
     # to 2.6% on bit 0 at slow.
@@ -926,7 +926,7 @@ proc parameters::comparator_offset_names {} {
     return {comp_latch_low comp_latch_high comp_dout_high}
 }
 
-# Comparator offset after storage in the model's sign: dout is 1 when the step plus it is above 0
+# Comparator offset after storage in the model's sign: dout is 1 when the step plus the offset is above 0
 proc parameters::comparator_offset {values vdd} {
     variable comp_steps
     variable comp_margin
