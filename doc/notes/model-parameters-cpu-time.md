@@ -5,13 +5,14 @@ together, must stay near 15 CPU seconds. The block simulations run in four ngspi
 
 | Deck | Analyses | CPU at tt, seed 1 |
 |---|---|---|
-| ladder | one dc sweep over 61 states of both ladders | 1.7 s |
-| ota | 5 operating points, one ac point, noise over 61 frequencies | 3.6 s |
-| comparator_offset | two transients of 3.25 and 3.33 us | 2.0 s |
-| comparator_noise | ac and noise over 61 frequencies | 0.7 s |
+| ladder | one dc sweep over 61 states of both ladders | 1.3 s |
+| ota | 5 operating points, one ac point, noise over 61 frequencies | 2.5 s |
+| comparator_offset | two transients of 3.25 and 3.33 us | 1.4 s |
+| comparator_noise | ac and noise over 61 frequencies | 0.8 s |
 
-The whole parameter part took 7.7 to 8.6 CPU seconds at tt, slow and fast with seeds 1 and 2
-(bash time on `tclsh model/model.tcl -parameters` in each sample's folder).
+The whole parameter part took 5.1 to 7.0 CPU seconds at tt, slow and fast with seeds 1 and 2
+(bash time on `tclsh model/model.tcl -parameters` in each sample's folder, user and system). The
+same runs measured 7.5 to 8.6 s while the machine was busier.
 
 ## What it took to get there
 

@@ -38,20 +38,33 @@ with every leg on, and the two chains agree within 0.6%. The state with every le
 gates at vss, as in operation, where their leakage is negligible because both summing nodes are at
 the same level.
 
+## Convergence of the sweep
+
+All states of both ladders run as one dc sweep. In 3 of 12 samples at slow and fast the sweep
+stopped on the branch current of a switch gate's source, which ngspice could not bring within an
+abstol of 1e-15 A, and its fallbacks failed too. The first failures came in the states with leg 11
+alone, where every other leg is off and the whole chain sits at vss. Leg 11 hangs from vss and
+shares no resistor with another leg, so its step is now taken with every other leg on sum_n, and
+abstol is 1e-13 A. That still holds the measured currents, 3.5 nA and up, within 3e-5 of
+themselves, and all 120 samples of seeds 1 to 40 at tt, slow and fast converge.
+
 ## Checks
 
 | Check | Limit | Worst seen |
 |---|---|---|
-| Cross terms of a pair against their mean | 1% | 0.16% (slow) |
-| Each pair's value of a leg against the leg used | 10% | 2.6% (bit 0, slow) |
-| Series resistor from the pairs against the chain from the legs, divided by the chain's conditioning | 10% | 1.3% (slow) |
-| Current arriving on sum_p against current leaving sum_n when a leg moves | 10% | 0.09% (fast) |
-| Rebuilt ladder against the measured leg currents | 1e-5 | 4e-13 |
+| Cross terms of a pair against their mean | 1% | 0.37% (slow) |
+| Each pair's value of a leg against the leg used | 20% | 7.3% (bit 0, slow) |
+| Series resistor from the pairs against the chain from the legs, divided by the chain's conditioning | 10% | 2.0% (slow) |
+| Current arriving on sum_p against current leaving sum_n when a leg moves | 10% | 0.13% (fast) |
+| Rebuilt ladder against the measured leg currents | 1e-5 | 8e-13 |
 
-The worst values are those of seeds 1 and 2 at tt, slow and fast.
+The worst values are those of seeds 1 to 40 at tt, slow and fast. The conditioning of a series
+resistor is the sum of the drops of the legs at its two ends over the voltage across it, about 3 on
+every node but the last, because an error in a leg moves the node voltage by the leg's whole drop.
+The bench prints the middle two rows as ladder_leg_agreement_pct and ladder_series_agreement_pct.
 
-The conditioning of a series resistor is the sum of the drops of the legs at its two ends over the
-voltage across it, about 3 on every node but the last, because an error in a leg moves the node
-voltage by the leg's whole drop. The bench prints the two middle rows as ladder_leg_agreement_pct
-and ladder_series_agreement_pct. The p and n switches of one leg differ by their mismatch, and the
-model takes the mean of the two currents.
+At slow the two pair values of bit 0 differ by up to 12% (54.0 and 60.8 kOhm in seed 15), while
+the leg's current on sum_p and on sum_n at the operating point agree within 6e-5. The spread
+belongs to the unit switch's small-signal behaviour at the pair's 0.5 uA, not to the leg in
+operation, and the model takes the mean of the two. The p and n switches of one leg differ by their
+mismatch, and the model takes the mean of the two currents.
