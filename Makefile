@@ -50,6 +50,7 @@ clean:
 
 # datasheet plots from the last typical runs (needs gnuplot)
 plots:
+	tclsh doc/plots/model_plots.tcl
 	gnuplot doc/plots/plots.gp
 
 # picture of the drawn ladder (needs KLayout's Python module)

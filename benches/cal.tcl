@@ -1,5 +1,7 @@
 # Flecal whole-circuit calibration bench
 source [file join [file dirname [info script]] .. scripts calmeasure.tcl]
+source [file join [file dirname [info script]] .. model parameters.tcl]
+source [file join [file dirname [info script]] .. model linearity.tcl]
 
 # check what signoff hands over
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
@@ -56,9 +58,11 @@ puts "cal: ngspice took $seconds s"
 
 # calibration result as the sequencer reported it
 set reported 0
+set words [dict create]
 foreach line [split $log "\n"] {
     if {[regexp {^\s*(trim_word|offset_steps|word_\d+) = (-?[0-9.]+)\s*$} $line -> name value]} {
         puts "$name = $value"
+        dict set words $name $value
         incr reported
     }
 }
@@ -90,3 +94,41 @@ dict for {bit error} $errors {
 puts [format "trim_residue_uv = %.2f" [expr {[lindex [dict get $levels 2048] 1] * 1e6}]]
 puts [format "ngspice_s = %.1f" $seconds]
 puts [format "carry_error_lsb = %.4f" [calmeasure::worst $errors]]
+
+# model of this corner and seed, from its own block simulations, with the words found above
+puts "cal: block simulations for the model"
+if {[catch {
+    lassign [parameters::measure $folder] values extra
+    set parameter_path [file join $folder model.params]
+    parameters::write_file $parameter_path $values
+    set image [file join $folder model.vvp]
+    exec iverilog -g2012 -o $image [file join $root rtl flecal_seq.sv] [file join $root model flecal_model.sv] \
+        [file join $root model flecal_model_tb.sv] 2>@1
+    set code_path [file join $folder model_codes.txt]
+    set channel [open $code_path w]
+    puts $channel [join $calmeasure::codes \n]
+    close $channel
+    set found [list [dict get $words trim_word]]
+    foreach bit {7 8 9 10 11} {
+        lappend found [dict get $words word_$bit]
+    }
+    puts "cal: running the model at the 16 codes with words $found"
+    set output [exec vvp -n $image +params=$parameter_path +words=$found +codes=$code_path 2>@1]
+} message]} {
+    puts stderr "cal: the model run failed: $message"
+    exit 1
+}
+
+# settled codes of the model against the transistors, after a common gain and offset fit
+set model_outputs {}
+set transistor_outputs {}
+foreach code $calmeasure::codes {
+    if {![regexp -line "^output_${code}_v = (\\S+)\$" $output -> value]} {
+        puts stderr "cal: the model printed no output for code $code"
+        exit 1
+    }
+    lappend model_outputs $value
+    lappend transistor_outputs [lindex [dict get $levels $code] 0]
+    puts [format "model_output_%d_v = %.7f" $code $value]
+}
+puts [format "model_error_lsb = %.4f" [linearity::fit_error $calmeasure::codes $transistor_outputs $model_outputs]]

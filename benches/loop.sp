@@ -197,6 +197,7 @@ foreach code 0 2048 4095
   let loop_gain = db(mag(tdm[0]))
   let ugf_dm_mhz = ugf_dm / 1e6
   let ugf_cm_mhz = ugf_cm / 1e6
+  wrdata loop_code{$code}.txt mag_dm phase_dm mag_cm phase_cm
   echo "pm_dm_code{$code}_deg = $&pm_dm"
   echo "pm_cm_code{$code}_deg = $&pm_cm"
   echo "ugf_dm_code{$code}_mhz = $&ugf_dm_mhz"

@@ -343,3 +343,65 @@ failing case, R22 to R25 are the review's findings, and R26 is a miss of the sam
        within 8.4 uV.
      - ``trim_residue`` (``cal``, two seeds, every corner); the open item stands in
        ``signoff/pending``.
+
+Findings of the model runs
+--------------------------
+
+The real-number model, fed by block simulations of each of 40 mismatch instances, found the
+decision noise 4.5 times the plan's figure and a bow from the feedback resistors' mismatch.
+Raising the tracking count M changes the calibration sequence, so that change was reviewed
+against the specification alone before it was built. R27 to R31 are that review's findings.
+Rebuilding each Rf from more units changes the ladder's units, and it got a review of its own
+(R32 onward). The runs are in ``doc/notes/model-inl-attempts.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R27
+     - At M = 256, 3 of 40 instances at tt still exceed 1 LSB of INL (1.35 LSB). The bow does
+       not depend on M. With the output common mode held and the two Rf differing by d, the
+       output bows by 0.114 d V at mid-scale, 0.41 LSB at one sigma of d (0.088%), which
+       predicts 3.6 misses in 40 together with 0.3 LSB of calibration residue.
+     - Serious
+     - Not fixed yet. Each Rf built from six strings of ten units halves its mismatch. With
+       the schematic ladder the worst INL of 40 instances at tt fell from 1.22 to 0.72 LSB.
+       The layout script draws only strings of an odd unit count, so the drawn ladder does not
+       have it yet.
+     - ``inl`` (``model``, 40 instances, every corner), which stands in ``signoff/pending``
+       with its best figure.
+   * - R28
+     - The plan's runs were at tt only. A sequencer with a noisy comparator of 12.2 steps
+       (fast) saturated word 11 in 2 of 300 instances at M = 256, one of them with 1.36 LSB
+       of DNL. An offset search four times longer cut word 11's noise from 20.4 to 13.6 steps
+       rms with no saturation in 300.
+     - Moderate
+     - The model was run at slow and fast with M = 256 before it was adopted: word 11 stayed
+       within -39 and 54 steps in 120 instances. The longer offset search is not built.
+     - ``dnl`` and ``inl`` at every corner.
+   * - R29
+     - The whole-circuit bench runs M = 0, which ends each search on its last binary step.
+       No transistor run exercises tracking or the mean of the tracking steps.
+     - Moderate
+     - Not changed. A cal run at M = 2 would take 23.5% longer, and the six cal runs already
+       take most of the CI's CPU time. Tracking is exercised by the model at 120 instances and
+       by the sequencer's testbench around the model.
+     - ``sequencer_bench``, ``inl``, ``dnl``.
+   * - R30
+     - At M = 512 the 8-bit tracking counter stopped each search after 256 steps and divided
+       by 512, so the offset word came out 30.2 steps low with no error at build time.
+     - Minor
+     - The tracking counter and sum are sized from M with $clog2.
+     - Own tests (synthesis) and ``sequencer_bench``.
+   * - R31
+     - The plan gave no CPU time for the model at M = 256. The sequencer alone takes 13 times
+       longer than at M = 16.
+     - Minor
+     - One model run, block simulations included, took 12.3 CPU seconds at tt (40 runs in
+       8 min 10 s of user time); the CI prints its total.
+     - ``.ci/run`` prints wall and CPU time.

@@ -3,7 +3,6 @@
 
 module flecal_model_tb;
 
-    parameter int M = 16;
 
     localparam int CODES = 4096;
     localparam int CLIP = 320;
@@ -15,7 +14,7 @@ module flecal_model_tb;
     logic [9:0]  sub;
     logic [8:0]  trim;
 
-    flecal_seq #(.M(M)) sequencer (
+    flecal_seq sequencer (
         .clk(clk), .rst_n(rst_n), .data(data), .load(load), .comp(comp),
         .bits(bits), .term(term), .sub(sub), .trim(trim), .sense(sense),
         .store(store), .swap(swap), .strobe(strobe), .ready(ready)
@@ -132,7 +131,7 @@ module flecal_model_tb;
         if (!$value$plusargs("transfer=%s", transfer_path))
             $fatal(1, "flecal_model_tb: no transfer file; give +transfer=PATH");
 
-        $display("model: calibrating with M = %0d", M);
+        $display("model: calibrating with M = %0d", sequencer.M);
         #1000 rst_n = 1'b1;
         released = $realtime;
         wait (ready);
@@ -186,7 +185,7 @@ module flecal_model_tb;
 
     // A calibration that never ends would run the clock forever. Each tracking step adds 28 us.
     initial begin
-        #(2ms + M * 100us);
+        #(2ms + sequencer.M * 100us);
         $fatal(1, "flecal_model_tb: no result after %0.1f us of simulated time", $realtime / 1000.0);
     end
 

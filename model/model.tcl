@@ -69,7 +69,7 @@ if {[catch {
     # words that the sequencer found
     set words [dict create]
     foreach line [split $log "\n"] {
-        if {[regexp {^\s*(trim_word|offset_steps|word_(?:7|8|9|10|11)) = (-?\d+)\s*$} $line -> name value]} {
+        if {[regexp {^\s*(trim_word|offset_steps|word_(?:7|8|9|10|11)) = (-?\d+(?:\.\d+)?)\s*$} $line -> name value]} {
             if {[dict exists $words $name]} {
                 error "the model reported $name twice"
             }
@@ -80,16 +80,16 @@ if {[catch {
         if {![dict exists $words $name]} {
             error "the model did not report $name; it never reached ready"
         }
-        figure $name [dict get $words $name] %d
+        puts "$name = [dict get $words $name]"
     }
 
     # linearity before and after calibration
     source [file join $root model linearity.tcl]
     set curves [linearity::read_transfer $transfer]
-    figure inl_raw_lsb [linearity::inl [dict get $curves raw]]
-    figure inl_cal_lsb [linearity::inl [dict get $curves cal]]
-    figure dnl_cal_lsb [linearity::dnl [dict get $curves cal]]
-    figure sndr_cal_db [linearity::sndr [dict get $curves cal]] %.2f
+    figure inl_raw_lsb [linearity::inl [dict get $curves uncalibrated]]
+    figure inl_cal_lsb [linearity::inl [dict get $curves calibrated]]
+    figure dnl_cal_lsb [linearity::dnl [dict get $curves calibrated]]
+    figure sndr_cal_db [linearity::sndr [dict get $curves calibrated]] %.2f
 } message]} {
     puts stderr "model: $message"
     exit 1

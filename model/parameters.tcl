@@ -638,17 +638,16 @@ proc parameters::subladder_currents {values} {
     set termination [expr {[dict get $values sub_base_n] - $moved}]
     lappend currents $termination
 
-    # Binary weights, or the word bits were mixed up. The unit of 0.5 um width varies by about
-    # 2.5%, and the termination came out 10% above leg 0 in one of 40 samples at slow.
+    # Currents that do not rise with the bit mean that the word bits were mixed up in the deck.
+    # Weights far from binary are the circuit's own and go to the model, which shows what they do.
     for {set leg 0} {$leg < 9} {incr leg} {
         set ratio [expr {[lindex $currents [expr {$leg + 1}]] / [lindex $currents $leg]}]
-        if {$ratio < 1.5 || $ratio > 2.5} {
+        if {!($ratio > 1.0)} {
             error [format "sub-ladder legs %d and %d carry a ratio of %.3f" $leg [expr {$leg + 1}] $ratio]
         }
     }
-    set ratio [expr {$termination / [lindex $currents 0]}]
-    if {$ratio < 0.75 || $ratio > 1.25} {
-        error [format "the sub-ladder termination carries %.3f times leg 0" $ratio]
+    if {!([lindex $currents end] > 0.0)} {
+        error [format "the sub-ladder termination carries %g A" [lindex $currents end]]
     }
     return $currents
 }
@@ -846,11 +845,13 @@ proc parameters::ota_analysis {values} {
     }
 
     # large-signal gain at each code, the output over the input beyond the offset
+    # An output far from its code means a loop that has not settled or has railed. A gain or
+    # common-mode error of the circuit moves it by tens of millivolts and goes to the model.
     set points [list [list [dict get $values ota_base_vout] $gain]]
     foreach code $ota_codes {
         set output [dict get $values ota_code${code}_vout]
         set expected [expr {($code - 2047.5) * $nominal_lsb}]
-        if {abs($output - $expected) > 0.05} {
+        if {abs($output - $expected) > 0.15} {
             error [format "the OTA's output reached %.4f V at code %d in place of %.3f V" $output $code $expected]
         }
         set input [expr {[dict get $values ota_code${code}_vin] - $offset}]

@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module flecal_seq #(
-    parameter int M = 16,
+    parameter int M = 256,
     parameter int WAIT_CLOCKS = 48
 ) (
     input  logic        clk,
@@ -49,8 +49,11 @@ module flecal_seq #(
     logic        tracking, tracking_n;
     logic [3:0]  sar_bit, sar_bit_n;
     logic [8:0]  result, result_n;
-    logic [7:0]  track_count, track_count_n;
-    logic [16:0] track_sum, track_sum_n;
+    // tracking counter and sum, sized for M comparisons of words up to 511
+    localparam int COUNT_BITS = (M > 2) ? $clog2(M) : 1;
+    localparam int SUM_BITS   = $clog2((M > 1 ? M : 2) * 512);
+    logic [COUNT_BITS-1:0] track_count, track_count_n;
+    logic [SUM_BITS-1:0]   track_sum, track_sum_n;
     logic [10:0] half_trim, half_trim_n;
     logic [8:0]  trim_word, trim_word_n;
     logic [10:0] half_offset, half_offset_n;
@@ -98,8 +101,8 @@ module flecal_seq #(
             search_done = (sar_bit == 4'd0);
             half_result = {1'b0, next_result, 1'b1};
         end else begin
-            search_done = tracking && (track_count == 8'(M - 1));
-            half_result = 11'((2 * (track_sum + 17'(result)) + M / 2) / (M == 0 ? 1 : M));
+            search_done = tracking && (track_count == COUNT_BITS'(M - 1));
+            half_result = 11'((2 * (track_sum + SUM_BITS'(result)) + M / 2) / (M == 0 ? 1 : M));
         end
     end
 
@@ -153,8 +156,8 @@ module flecal_seq #(
                     result_n = next_result;
 
                     if (tracking) begin
-                        track_count_n = track_count + 8'd1;
-                        track_sum_n   = track_sum + 17'(result);
+                        track_count_n = track_count + 1'b1;
+                        track_sum_n   = track_sum + SUM_BITS'(result);
                     end else if (sar_bit != 4'd0) begin
                         sar_bit_n = sar_bit - 4'd1;
                     end else begin

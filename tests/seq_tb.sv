@@ -3,8 +3,6 @@
 
 module seq_tb;
 
-    parameter int M = 16;
-
     logic clk = 0, rst_n = 0, load = 0;
     logic [11:0] data = '0;
     logic [11:0] bits;
@@ -13,7 +11,7 @@ module seq_tb;
     logic [8:0]  trim;
     real         out_p, out_n, sum_p, sum_n;
 
-    flecal_seq #(.M(M)) dut (.*);
+    flecal_seq dut (.*);
 
     flecal_model dac (
         .bits(bits), .term(term), .sub(sub), .trim(trim), .sense(sense), .store(store),
@@ -44,7 +42,7 @@ module seq_tb;
 
     // calibration time: 48 clocks of wait, 14 clocks a comparison and 8 more at the start of each of
     // the 8 searches, which make 60 binary and 8 M tracking comparisons
-    real expected_us = (48.0 + 14.0 * (60.0 + 8.0 * M) + 64.0) * 0.25;
+    real expected_us = (48.0 + 14.0 * (60.0 + 8.0 * dut.M) + 64.0) * 0.25;
 
     // output two clocks after a code is loaded
     task automatic settle_code(input logic [11:0] code, output real level);

@@ -196,7 +196,7 @@ test "OTA offset: ten trim steps cancel 120 uV, which moves code 0 by -175 uV" {
     expect_near $shift -175.0 15.0
 }
 
-# calibration with M = 16 and noise
+# calibration with the default M and noise
 test "nominal: words near zero, trim nulls the offset, calibrated INL and DNL under 0.5 LSB" {
     lassign [calibrate nominal] results figures
     expect_near [dict get $results trim_word] [expr {256 - 350.0 / 12.0}] 2.0

@@ -45,3 +45,55 @@ plot glitch using ($1*1e6-12.75):($2*1e3) with lines lw 1 title "out_p - out_n, 
      glitch using ($7*1e6-12.75):($8*1e3) with lines lw 1 title "second preamplifier stage"
 unset xrange
 unset yrange
+
+# differential and common-mode loop gain at the worst corner and code (fast, code 0)
+loop = "build/signoff/flecal/spec/loop/fast/loop_code0.txt"
+set output "doc/plots/loop_gain.png"
+set title "Loop gain at code 0, fast, ladder and 5 pF load (loop bench, extracted ladder, other blocks schematic)"
+set xlabel "frequency (Hz)"
+set ylabel "gain (dB)"
+set y2label "phase margin at that frequency (deg)"
+set logscale x
+set xrange [100:1e9]
+set yrange [-40:100]
+set y2range [0:200]
+set ytics nomirror
+set y2tics
+set key top right
+plot loop using 1:2 with lines lw 1 title "differential gain", \
+     loop using 3:4 axes x1y2 with lines lw 1 dt 2 title "differential phase margin", \
+     loop using 5:6 with lines lw 1 title "common-mode gain", \
+     loop using 7:8 axes x1y2 with lines lw 1 dt 2 title "common-mode phase margin"
+unset logscale x
+unset xrange
+unset yrange
+unset y2range
+unset y2tics
+unset y2label
+set ytics mirror
+
+# model plots: tclsh doc/plots/model_plots.tcl writes their data into build/plots
+load "build/plots/worst.gp"
+set output "doc/plots/inl.png"
+set title sprintf("INL, %s (model)", worst)
+set xlabel "code"
+set ylabel "INL (LSB)"
+set xrange [0:4095]
+set key top right
+plot "build/plots/linearity.txt" using 1:2 with lines lw 1 title "before calibration", \
+     "build/plots/linearity.txt" using 1:3 with lines lw 1 title "after calibration"
+
+set output "doc/plots/dnl.png"
+set title sprintf("DNL, %s (model)", worst)
+set ylabel "DNL (LSB)"
+plot "build/plots/linearity.txt" every ::1 using 1:4 with impulses lw 1 title "before calibration", \
+     "build/plots/linearity.txt" every ::1 using 1:5 with impulses lw 1 title "after calibration"
+unset xrange
+
+set output "doc/plots/spectrum.png"
+set title sprintf("Calibrated output, 1021 cycles in 4096 samples at 0.98 of full scale, %s (model, static)", worst)
+set xlabel "bin"
+set ylabel "dBFS"
+set yrange [-140:5]
+plot "build/plots/spectrum.txt" using 1:2 with lines lw 1 notitle
+unset yrange
