@@ -302,7 +302,21 @@ module flecal_model (
     real node_p, node_n;
     logic on_p;
 
+    // Keep each code's matrix, because the calibration and the sweeps return to the same codes
+    // thousands of times, and the ladder does not change within a run.
+    real cached_pp [8192], cached_pn [8192], cached_np [8192], cached_nn [8192];
+    bit  cached [8192];
+
     task ladder_matrix(input logic [11:0] code, input logic termination);
+        int key;
+        key = {termination, code};
+        if (cached[key]) begin
+            g_pp = cached_pp[key];
+            g_pn = cached_pn[key];
+            g_np = cached_np[key];
+            g_nn = cached_nn[key];
+            return;
+        end
 
         // node equations with sum_p at 1 V and sum_n at 0 V, then the reverse
         for (int k = 0; k < NODES; k++) begin
@@ -339,6 +353,11 @@ module flecal_model (
                 g_nn += leg_conductance[k] * (1.0 - node_n);
             end
         end
+        cached_pp[key] = g_pp;
+        cached_pn[key] = g_pn;
+        cached_np[key] = g_np;
+        cached_nn[key] = g_nn;
+        cached[key] = 1'b1;
     endtask
 
     // settled loop for the present inputs
