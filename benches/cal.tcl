@@ -25,7 +25,7 @@ puts $deck "* Flecal calibration at $env(SIGNOFF_CORNER)"
 puts $deck ".include $env(SIGNOFF_HEADER)"
 puts $deck ".include $env(SIGNOFF_NETLIST)"
 puts $deck ".include [file join $root spice flecal.spice]"
-puts $deck ".param tstop=290u"
+puts $deck ".param tstop=295u"
 puts $deck ".include [file join $root benches cal_circuit.spice]"
 puts $deck ".end"
 close $deck

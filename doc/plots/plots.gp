@@ -91,9 +91,11 @@ plot "build/plots/linearity.txt" every ::1 using 1:4 with impulses lw 1 title "b
 unset xrange
 
 set output "doc/plots/spectrum.png"
-set title sprintf("Calibrated output, 1021 cycles in 4096 samples at 0.98 of full scale, %s (model, static)", worst)
+set title sprintf("Calibrated tone, bin 1021 of 4096, 0.98 of full scale, %s (model)", worst)
 set xlabel "bin"
+set xrange [0:2048]
 set ylabel "dBFS"
 set yrange [-140:5]
 plot "build/plots/spectrum.txt" using 1:2 with lines lw 1 notitle
 unset yrange
+unset xrange
