@@ -5,7 +5,7 @@ CONFIG  := signoff/flecal.toml
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON  ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all cal test check rtl clean plots layout extract layout-plot flow
+.PHONY: all cal test check rtl clean plots layout extract layout-plot flow flow-plot
 
 # typical whole-circuit calibration: carries, words and settled codes
 all: cal
@@ -56,3 +56,7 @@ plots:
 # picture of the drawn ladder (needs KLayout's Python module)
 layout-plot: layout
 	$(PYTHON) doc/plots/ladder_layout.py build/layout/flecal_ladder.gds doc/plots/ladder_layout.png
+
+# picture of the routed sequencer from the last flow (needs KLayout's Python module)
+flow-plot:
+	$(PYTHON) flow/layout_plot.py build/flow/results/ihp-sg13g2/flecal_seq/base/6_final.gds doc/plots/seq_layout.png

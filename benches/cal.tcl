@@ -25,6 +25,8 @@ puts $deck "* Flecal calibration at $env(SIGNOFF_CORNER)"
 puts $deck ".include $env(SIGNOFF_HEADER)"
 puts $deck ".include $env(SIGNOFF_NETLIST)"
 puts $deck ".include [file join $root spice flecal.spice]"
+# The last of the 16 codes is loaded at 289.9 us, after the supply ramp, the wait and the
+# calibration with M = 0, and needs a few microseconds of settled samples.
 puts $deck ".param tstop=295u"
 puts $deck ".include [file join $root benches cal_circuit.spice]"
 puts $deck ".end"

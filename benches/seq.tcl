@@ -33,7 +33,6 @@ foreach {name parameters plusargs expected} [seq_cases::cases] {
         exit 1
     }
     set ran 0
-    set reported ""
     foreach line [split $output "\n"] {
         if {[regexp {^(ok  |FAIL) (.*)$} $line -> verdict what]} {
             incr ran
@@ -41,9 +40,10 @@ foreach {name parameters plusargs expected} [seq_cases::cases] {
                 incr failures
                 puts "seq: $name: FAIL $what"
             }
-        } elseif {[regexp {^checks = (\d+)$} $line -> reported]} {
         }
     }
+    set reported ""
+    regexp -line {^checks = (\d+)$} $output -> reported
     if {$reported eq "" || $ran != $reported || $ran != $expected} {
         puts stderr "seq: case $name ran $ran checks and reported '$reported', expected $expected"
         exit 1

@@ -24,8 +24,8 @@ Findings of the first review
      - Serious
      - A 9-bit OTA offset trim (about 10 uV a step) is searched before the carries. The
        comparator reads the summing nodes directly during that search (see C1).
-     - ``cal`` prints ``trim_residue_uv`` (schematic). The model rows that carry the OTA
-       offset are not built yet.
+     - ``cal`` prints ``trim_residue_uv`` (extracted). The model takes each instance's OTA
+       offset and trim step, and its ``inl`` row shows the residue's effect.
    * - R2
      - Unequal switch drops in the uncalibrated legs (bits 0 to 6 and the termination) move
        each leg by about 0.7 LSB per 0.1 mV, up to several LSB of DNL at the slow corner.
@@ -37,15 +37,18 @@ Findings of the first review
        the leg current. Drops are equal to 0.1 uV at tt and slow without mismatch. This
        departs from the plan's unit of 5 um2.
      - Block deck ``benches/blocks/ladder_dc.sp`` (tt and slow, schematic) and ``cal`` at two
-       seeds. No mismatch run of the drops yet. The model's DNL row is not built yet.
+       seeds. The model takes each leg with its switch as drawn by the seed, and the ``dnl``
+       row (40 instances, every corner) is met.
    * - R3
      - The comparator's and the DAC's noise reach 0.3 to 0.47 LSB per decision against a
        1/8 LSB step.
      - Serious
      - Each search ends with M tracking comparisons whose rounded mean is the word (M = 16
-       by default). The preamplifier bandwidth is 0.78 MHz.
-     - The model rows at 40 seeds (not built yet) and ``comparator_noise``. ``cal`` runs
-       with M = 0 because ngspice devices are silent in a transient.
+       by default at first, 256 since the model showed 270 uV of noise a decision, R27 to
+       R31). The preamplifier bandwidth is 0.78 MHz.
+     - The ``inl`` and ``dnl`` rows (model, 40 instances, every corner) and
+       ``comparator_noise``. ``cal`` runs with M = 0 because ngspice devices are silent in a
+       transient.
    * - R4
      - At 0.55 V common mode and 0.25 V between the states, a PMOS or NMOS input pair has no
        headroom at the slow corner.
@@ -57,14 +60,16 @@ Findings of the first review
      - 80 dB of OTA gain leaves 0.7 LSB of INL near code 171 and its complement.
      - Serious
      - Folded-cascode first stage with gain-boosted NMOS cascodes, aimed at 90 dB.
-     - ``loop`` prints ``dc_gain_db``. ``cal`` measures codes 171 and 3924. The model rows
-       are not built yet.
+     - ``loop`` prints ``dc_gain_db``. ``cal`` measures codes 171 and 3924. The model takes
+       the OTA's gain at three output levels, and ``model_agreement`` compares it with the
+       transistors at those codes.
    * - R6
      - Word 11 piles up the errors of the words below it and may leave its range.
      - Serious
      - Units of 1 x 80 um, and stored words that saturate instead of wrapping.
-     - ``tests/seq_tb.sv`` in the own tests (a word driven past its range saturates). The
-       model's largest-word print is not built yet.
+     - ``sequencer_bench`` (words driven past their range saturate). The ``model`` bench
+       prints every word, and the datasheet gives their spread and the largest against its
+       range.
    * - R7
      - A start-up limit of 10 us cannot hold while calibration moves the outputs.
      - Serious
@@ -134,8 +139,7 @@ Cases of the second reading
      - Moderate
      - The data register captures every load, during calibration too. When ready rises the
        last loaded code, or 2048 if none, is applied with its correction.
-     - ``tests/seq_tb.sv`` checks both cases, in the own tests and in the own row
-       ``load_before_ready`` (bench ``seq_cases``).
+     - ``sequencer_bench`` (bench ``seq``) checks a code loaded before and after ready.
 
 Findings of the review of the first circuit
 -------------------------------------------
@@ -224,7 +228,7 @@ names the run that covers the fix; figures are from the schematic unless they sa
      - Kept: the unit has the resistance of the described 1 x 2560 um strip with a third of
        its strip capacitance, which settling needs, at about 1.4 times its mismatch. The
        README states the departure. The model must carry that mismatch.
-     - Reading; the model's INL row (not built yet).
+     - Reading; the model takes each sub-ladder leg's current as drawn by the seed.
    * - R17
      - ``startup.sp`` set the outputs to vdd at t = 0 while the supply was at 0 V, so every
        run was an ordinary power-up.
@@ -239,8 +243,8 @@ names the run that covers the fix; figures are from the schematic unless they sa
        range gave 1023 in both orders and the 9-bit trim word wrapped to 0.
      - Serious
      - The mean of both orders is held at 511.
-     - ``tests/seq_tb.sv`` drives both orders to each end (own tests, M = 0 and M = 16);
-       ``trim_residue`` (``cal``).
+     - ``sequencer_bench`` drives the trim beyond both ends of its range; ``trim_residue``
+       (``cal``).
    * - R19
      - The trim range was +-1.80 mV at slow, 2.1 sigma of the OTA's offset, with a missing
        step at words 256 and 257.
@@ -325,8 +329,8 @@ failing case, R22 to R25 are the review's findings, and R26 is a miss of the sam
        orders), 60 binary and 8 M tracking comparisons, so ready rises 237.9 us after rst_n
        with M = 0 and 685.9 us with M = 16.
      - Minor
-     - The README and the datasheet give 0.24 and 0.69 ms.
-     - ``tests/seq_tb.sv`` checks the time from rst_n to ready for M = 0 and M = 16.
+     - The README and the datasheet gave 0.24 and 0.69 ms, and give 7.41 ms since M is 256.
+     - ``sequencer_bench`` checks the time from rst_n to ready at the default M.
    * - R26
      - Trim residue of -20.6 uV at fast, seed 2, against 15 uV, in the CI run before the
        comparator's input gates were mended. ``cal`` searches the trim with no dithering, so up
@@ -405,3 +409,55 @@ Rebuilding each Rf from more units changes the ladder's units, and it got a revi
      - One model run, block simulations included, took 12.3 CPU seconds at tt (40 runs in
        8 min 10 s of user time); the CI prints its total.
      - ``.ci/run`` prints wall and CPU time.
+
+The review of each Rf built from six strings of ten units found the following. Its rows are
+numbered on from R31.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R32
+     - With ten units in each Rf string, both ends of every string land in the top channel,
+       so sum_p and sum_n get no track in the bottom one. The layout script passed its
+       centroid check (453 units) and then stopped at the missing track, with no GDS, so
+       there is no extraction, DRC or LVS.
+     - Serious
+     - Not adopted yet, so the drawn ladder keeps three strings of five units. The redraw
+       needs a riser for the summing nets from the top channel to the bottom one, as the
+       leg ends have, or nine strings of fifteen units (603 units in all).
+     - ``make layout`` and ``signoff/flecal_ladder.toml``; the ``inl`` row, which stays in
+       ``signoff/pending``.
+   * - R33
+     - In the present layout the p and n Rf strings are mirror images, so an even gradient
+       cancels between them. In the six-string placement p sits in slots 5, 25 and 45 and n
+       in 15, 35 and 55, whose mean squared distances from the centre differ by 0.164 of the
+       half-width squared. A 0.1% bowl of sheet resistance would then leave 0.016% between
+       the two Rf, about 0.08 LSB of bow on every die, which the kit's mismatch model cannot
+       show.
+     - Minor
+     - To be taken into the redraw: the Rf slots mirrored again, and the centroid report
+       extended to both sides' mean squared distances.
+     - The layout script's centroid report.
+   * - R34
+     - A settling deck of the reviewer's own (the OTA and the ladder with the kit's models and
+       5 pF a side, code 0 to 4095) showed the output common mode jumping by 5.6 mV while the
+       outputs slew, and recovering through the CMFB's integrating path with about 0.7 us.
+       Its settling to 0.5 LSB took 2.42 us at tt, 2.13 us at slow and 2.25 us at fast.
+     - Serious, if the whole circuit shows it
+     - Not seen in the whole circuit. In ``settle`` of the CI run of f0122fd (extracted
+       ladder, drivers, sub-ladder and comparator, 5 pF a side) the output at tt lies
+       0.40 mV from its value at 5.95 us 1.0 us after the step, 0.064 mV at 1.5 us, 9 uV at
+       2 us and 0.3 uV at 3 us, so the step has no tail slower than about 0.25 us, and
+       settles in 1.33 us.
+     - ``settling`` at every corner, whose final value is taken 5.95 us after each edge.
+   * - R35
+     - The generated netlist says "three strings of five units" in a fixed comment.
+     - Minor
+     - To be built from rf_strings and rf_units in the redraw.
+     - Reading the generated netlist.

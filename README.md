@@ -25,38 +25,53 @@ a correction word for each. In operation the words of the active bits are summed
 
 ## Results
 
-The figures below come from the `.ci/run` of commit 0b0daeb on a clean clone, which ran
+The figures below come from the `.ci/run` of commit f0122fd on a clean clone, which ran
 `signoff run` on `signoff/flecal.toml` and `signoff/flecal_ladder.toml` at tt (1.2 V, 27 C),
 slow (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, 85 C). The ladder is drawn, and the
 whole-circuit benches (cal, settle, loop, startup, power) simulate its extraction with the
-other blocks as schematics. The comparator and OTA block benches are schematic. Rows with
-seeds draw the kit's mismatch at fixed seeds 1, 2 and so on.
+other blocks as schematics (extracted). The comparator and OTA block benches are schematic.
+The model rows run the real-number model on block simulations of each instance, with the
+extracted ladder (model). Rows with seeds draw the kit's mismatch at fixed seeds 1, 2 and so
+on, and rows of 40 instances give the worst.
 
 | Figure | Limit | tt | slow | fast | Bench | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| Calibrated carry step error, worst of bits 7 to 11, seeds 1 and 2 | 0.5 LSB | 0.084, 0.130 | 0.102, 0.109 | 0.146, 0.133 | cal | extracted ladder | met |
-| Voltage between the summing nodes after the trim, seeds 1 and 2 | +-15 uV | -6.39, -7.75 uV | -8.36, 0.00 uV | -4.58, +1.07 uV | cal | extracted ladder | met (own row) |
-| Full-scale settling to 0.5 LSB, 5 pF per side | 2 us | 1.33 us | 1.35 us | 1.25 us | settle | extracted ladder | met |
-| Differential phase margin, worst of codes 0, 2048, 4095 | 60 deg | 74.0 deg | 82.7 deg | 65.2 deg | loop | extracted ladder | met |
-| Common-mode phase margin, worst of the three codes | 60 deg | 73.9 deg | 79.1 deg | 68.4 deg | loop | extracted ladder | met |
-| OTA open-loop DC gain, worst of the three codes | 90 dB (plan) | 100.4 dB | 100.8 dB | 94.6 dB | loop | extracted ladder | printed |
-| Start-up from outputs held at vdd and at vss, and after a 100 us ramp | 10 us | 3.58 us | 3.52 us | 3.39 us | startup | extracted ladder | met |
-| Supply power, comparator running | 1.2 mW | 0.820 mW | | | power | extracted ladder | met |
+| INL after calibration, worst of 40 | 1.0 LSB | 1.35 LSB | 1.36 LSB | 1.35 LSB | model | model | missed, 3 of 40 at each corner |
+| DNL after calibration, worst of 40 | 0.8 LSB | 0.43 LSB | 0.39 LSB | 0.51 LSB | model | model | met |
+| INL before calibration, worst of 40 | printed | 1.78 LSB | 1.85 LSB | 2.15 LSB | model | model | printed |
+| SNDR after calibration, worst of 40 | 70 dB (stretch) | 68.8 dB | 68.7 dB | 68.8 dB | model | model | missed, 3 of 120 |
+| Model against transistors at 16 codes, seeds 1 and 2 | 0.5 LSB | 0.13, 0.12 LSB | 0.19, 0.17 LSB | 0.12, 0.33 LSB | cal | extracted and model | met |
+| Calibrated carry step error, worst of bits 7 to 11, seeds 1 and 2 | 0.5 LSB | 0.084, 0.130 LSB | 0.102, 0.109 LSB | 0.146, 0.133 LSB | cal | extracted | met |
+| Voltage between the summing nodes after the trim, seeds 1 and 2 | +-15 uV | -6.39, -7.75 uV | -8.36, 0.00 uV | -4.58, +1.07 uV | cal | extracted | met (own row) |
+| Full-scale settling to 0.5 LSB, 5 pF per side | 2 us | 1.33 us | 1.35 us | 1.25 us | settle | extracted | met |
+| Differential phase margin, worst of codes 0, 2048, 4095 | 60 deg | 74.0 deg | 82.7 deg | 65.2 deg | loop | extracted | met |
+| Common-mode phase margin, worst of the three codes | 60 deg | 73.9 deg | 79.1 deg | 68.4 deg | loop | extracted | met |
+| OTA open-loop DC gain, worst of the three codes | 90 dB (plan) | 100.4 dB | 100.8 dB | 94.6 dB | loop | extracted | printed |
+| Start-up from outputs held at vdd and at vss, and after a 100 us ramp | 10 us | 3.58 us | 3.52 us | 3.39 us | startup | extracted | met |
+| Supply power, comparator running | 1.2 mW | 0.820 mW | | | power | extracted | met |
 | Comparator offset after storage, worst of 10 seeds | 100 uV | 18.5 uV | 13.3 uV | 28.7 uV | comp_offset | schematic | met |
 | Comparator offset before storage, worst of 10 seeds | printed | 4066 uV | 4242 uV | 3905 uV | comp_offset | schematic | printed |
 | Comparator threshold shift from a 24 mV, 0.3 us glitch, worst of 10 seeds | 12 uV | 1.93 uV | 0.54 uV | 7.27 uV | comp_offset | schematic | met (own row) |
 | Comparator input noise, .noise estimate with kT/C | 40 uV (stretch) | 81.5 uV | | | comp_noise | schematic | missed |
 | OTA trim range, words 0 and 511 | +-2.4 mV | -3673, +3658 uV | -2793, +2782 uV | -4464, +4444 uV | ota_trim | schematic | met (own rows) |
+| Sequencer's checks around the model, 69 in 7 cases | 0 failed | 0 | | | seq | model and RTL | met |
+| Output bits X or Z after reset with every input X | 0 | 0 | | | seq | RTL | met |
+| Routing violations of the sequencer | 0 | 0 | | | flow | OpenROAD | met |
+| Setup and hold slack at the slow and fast Liberty corners, 5% derate | 0 ns | | 7.554, 0.312 ns | 9.020, 0.102 ns | flow | OpenROAD | met |
 
-The end-point LSB of the typical run with seed 1 is 243.5 uV. The drawn ladder has zero DRC
-errors and matches its schematic in LVS (`signoff/flecal_ladder.toml`). Its settling row stays
-open there only because the other blocks are not drawn yet. One `cal` run took 802 to 867 s
-of ngspice time, and the whole `.ci/run` 18.2 minutes of wall time and 115 CPU minutes on 8
-cores.
+The INL row is missed by the three instances at each corner whose feedback resistors differ
+most. The CMFB holds the output common mode, so unequal Rf move the summing-node voltage, and
+with it every leg current, with the code. Each Rf built from 60 units instead of 15 brings the
+worst of 40 instances at tt to 0.72 LSB with the schematic ladder, and waits for the ladder to
+be drawn again (`doc/notes/model-inl-attempts.md`). The stretch SNDR row is missed by the same
+instances.
 
-The model rows (INL, DNL, SNDR and the model's agreement with the transistors), the
-sequencer's own bench and flow, and the other blocks' layouts are not built yet. Rows that are
-not met, and parts that are not built yet, are listed in `signoff/pending`.
+The sequencer tracks 256 comparisons a search, because each decision sees about 270 uV rms
+of noise at tt (model), and calibration takes 7.41 ms. The drawn ladder has zero DRC errors and
+matches its schematic in LVS (`signoff/flecal_ladder.toml`). Its settling row stays open there
+only because the other blocks are not drawn yet. One `cal` run took 932 to 968 s of ngspice
+time, and the whole `.ci/run` 25.5 minutes of wall time and 139.7 CPU minutes on 8 cores.
+Rows that are not met, and parts that are not built yet, are listed in `signoff/pending`.
 
 ## Getting started
 
@@ -77,6 +92,7 @@ everything that failed is on the pending list.
 | `make flow` | takes the sequencer through the OpenROAD flow and prints its routing and slack figures |
 | `make plots` | redraws the datasheet plots from the last runs of `make check` (needs gnuplot: `apt-get install gnuplot-nox`) |
 | `make layout-plot` | redraws the picture of the ladder's layout (needs KLayout's Python module) |
+| `make flow-plot` | redraws the picture of the routed sequencer after `make flow` (needs KLayout's Python module) |
 
 `.ci/run` installs the Debian packages it needs, builds the sequencer from source, runs
 `make check` with an empty home folder, and prints its wall and CPU time.

@@ -6,7 +6,7 @@ offset cancellation and excitation level of a bridge-sensor front end. You load 
 power-up the DAC trims its output amplifier and corrects its five most significant carries,
 then raises `ready`.
 
-Every figure in this datasheet comes from the `.ci/run` of commit CIRUN on a clean clone
+Every figure in this datasheet comes from the `.ci/run` of commit f0122fd on a clean clone
 unless it names another run. Each figure is marked by the netlist that made it: extracted (the
 drawn ladder extracted, the other blocks schematic), schematic (block decks), or model (the
 real-number model fed by block simulations of the same instance, with the extracted ladder).
@@ -139,10 +139,11 @@ finds the comparator's residual offset in sub-ladder steps, and measures the car
 in state B, one guard clock in which the comparator has stopped sampling and the code has
 not moved yet, 6 clocks of compare phase in state A, and one clock of strobe. The first
 comparison of each search gets 8 more clocks of store phase. With M tracking comparisons per
-search, ready rises 0.69 ms after rst_n for the default M = 16, and 0.24 ms for M = 0.
+search, ready rises 7.41 ms after rst_n for the default M = 256, and 0.24 ms for M = 0.
 
-The figure below shows the whole-circuit transient at the typical corner with mismatch seed
-1: power-up, the eight searches and the 16 codes measured afterwards.
+The whole-circuit bench `cal` runs M = 0, because its devices make no noise. The figure below
+shows its transient at the typical corner with mismatch seed 1 (extracted): power-up, the eight
+searches and the 16 codes measured afterwards.
 
 ![Calibration transient](plots/calibration.png)
 
@@ -157,9 +158,32 @@ move.
 
 ![Bit-11 carry glitch at slow](plots/carry_glitch_slow.png)
 
+## Linearity
+
+The figures show the instance with the largest calibrated INL of the 120 (model, extracted
+ladder, M = 256). Its bow comes from the difference between its two feedback resistors. The
+steps before calibration sit at the major carries, and calibration removes most of them.
+
+![INL before and after calibration](plots/inl.png)
+
+![DNL before and after calibration](plots/dnl.png)
+
+The tone is played through the same instance's calibrated transfer, with no noise, so the
+floor is that of its quantization and INL.
+
+![Calibrated spectrum](plots/spectrum.png)
+
 ## Settling
 
 ![Full-scale step](plots/settling.png)
+
+## Loop
+
+The worst differential phase margin of the three codes and corners is at code 0 at fast. The
+dashed curves give the phase margin that each loop would have if it crossed unity at that
+frequency (extracted).
+
+![Loop gain at code 0, fast](plots/loop_gain.png)
 
 ## Layout
 
@@ -170,6 +194,11 @@ along the summing-node buses. The worst bus resistance from a leg to the OTA's s
 `signoff/flecal_ladder.toml`.
 
 ![Ladder layout](plots/ladder_layout.png)
+
+The sequencer goes through the kit's OpenROAD flow for sg13g2_stdcell (`make flow`) on a die of
+43,700 um2 with no routing violation. The picture shows the routed block of the same CI run.
+
+![Sequencer layout](plots/seq_layout.png)
 
 ## Pins
 
