@@ -407,7 +407,8 @@ Rebuilding each Rf from more units changes the ladder's units, and it got a revi
        longer than at M = 16.
      - Minor
      - One model run, block simulations included, took 12.3 CPU seconds at tt (40 runs in
-       8 min 10 s of user time); the CI prints its total.
+       8 min 10 s of user time), and 7.6 s once the model kept each code's ladder matrix
+       (tt, seed 1). The whole ``.ci/run`` of f0122fd took 139.7 CPU minutes.
      - ``.ci/run`` prints wall and CPU time.
 
 The review of each Rf built from six strings of ten units found the following. Its rows are

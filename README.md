@@ -70,7 +70,10 @@ The sequencer tracks 256 comparisons a search, because each decision sees about 
 of noise at tt (model), and calibration takes 7.41 ms. The drawn ladder has zero DRC errors and
 matches its schematic in LVS (`signoff/flecal_ladder.toml`). Its settling row stays open there
 only because the other blocks are not drawn yet. One `cal` run took 932 to 968 s of ngspice
-time, and the whole `.ci/run` 25.5 minutes of wall time and 139.7 CPU minutes on 8 cores.
+time, and the whole `.ci/run` 25.5 minutes of wall time and 139.7 CPU minutes on 8 cores. The
+`.ci/run` of commit e8ccf74, which changed documents, a comment and the way the `seq` bench
+reads its check count, printed the same figures in 20.5 minutes and 122.6 CPU minutes, with
+`cal` runs of 709 to 751 s on a machine with little else running.
 Rows that are not met, and parts that are not built yet, are listed in `signoff/pending`.
 
 ## Getting started
@@ -181,7 +184,7 @@ and a .noise run. The ladder and OTA decks place the blocks in the order of the 
 that they meet the same mismatch draw as the whole circuit at that seed. The model then
 calibrates with M = 256, sweeps every code with and without the carry words, and the bench
 prints inl_raw_lsb, inl_cal_lsb, dnl_cal_lsb and sndr_cal_db (end-point LSB, a coherent tone of
-1021 cycles in 4096 samples at 0.98 of full scale, static). One run takes about 12 CPU
+1021 cycles in 4096 samples at 0.98 of full scale, static). One run takes about 8 CPU
 seconds.
 
 `cal` measures the same blocks after its transient, runs the model with the words that the

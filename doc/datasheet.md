@@ -20,6 +20,7 @@ Each figure names its bench, the corner and the mismatch seeds where they were d
 | Temperature | -40 to 85 C |
 | Clock | 4 MHz |
 | Update rate | 250 kS/s, one load every 16 clocks |
+| Calibration, rst_n to ready | 7.41 ms with the default M = 256 |
 | Common-mode reference vcm | 0.55 V |
 | Bias current into ibias | 10 uA |
 | Load | 5 pF per output |
