@@ -55,8 +55,8 @@ plots:
 
 # picture of the drawn ladder (needs KLayout's Python module)
 layout-plot: layout
-	$(PYTHON) doc/plots/ladder_layout.py build/layout/flecal_ladder.gds doc/plots/ladder_layout.png
+	$(PYTHON) doc/plots/layout_picture.py build/layout/flecal_ladder.gds doc/plots/ladder_layout.png 1200 540
 
 # picture of the routed sequencer from the last flow (needs KLayout's Python module)
 flow-plot:
-	$(PYTHON) flow/layout_plot.py build/flow/results/ihp-sg13g2/flecal_seq/base/6_final.gds doc/plots/seq_layout.png
+	$(PYTHON) doc/plots/layout_picture.py build/flow/results/ihp-sg13g2/flecal_seq/base/6_final.gds doc/plots/seq_layout.png 640 640 metals

@@ -68,4 +68,4 @@ The CPU time is that of the whole command, children included. The first run was 
 
 The picture of the routed block shows its drawn metals. It is remade from the last run with KLayout's Python module:
 
-    $PYTHON_EXE flow/layout_plot.py build/flow/results/ihp-sg13g2/flecal_seq/base/6_final.gds doc/plots/seq_layout.png
+    $PYTHON_EXE doc/plots/layout_picture.py build/flow/results/ihp-sg13g2/flecal_seq/base/6_final.gds doc/plots/seq_layout.png 640 640 metals
