@@ -39,6 +39,7 @@ foreach {title script} {
     "calibration figures" tests/test_calmeasure.tcl
     "extracted ladder for simulation" tests/test_prepare_extracted.tcl
     "linearity figures" tests/test_linearity.tcl
+    "transfer figures" tests/test_transfer.tcl
     "model against planted errors" tests/test_model.tcl
     "model parameters from block simulations" tests/test_parameters.tcl
     "flow figures" flow/test_figures.tcl
