@@ -80,7 +80,7 @@ iinject_cm 0 xdut.xota.cmg dc 0 ac 0
 + v(xdut.xota.pb)={pick(0.524, 0.703, 0.893)} v(xdut.xota.pcb)={pick(0.260, 0.437, 0.634)}
 + v(xdut.xota.cmz)={pick(0.373, 0.307, 0.244)} v(xdut.xota.cms)=0.555 v(xdut.xota.cmg)=0.555
 + v(xdut.xota.pcm)={pick(0.545, 0.720, 0.910)} v(xdut.xota.pcr)={pick(0.545, 0.720, 0.910)}
-+ v(xdut.xota.cmt)={pick(0.071, 0.106, 0.141)} v(xdut.xota.ci)={pick(0.286, 0.471, 0.670)}
++ v(xdut.xota.cmt)={pick(0.071, 0.106, 0.141)} v(xdut.xota.ci)={pick(0.446, 0.639, 0.844)}
 + v(xdut.xota.cib)={pick(0.492, 0.661, 0.844)} v(xdut.xota.xs)={pick(0.404, 0.355, 0.309)}
 + v(xdut.xota.nsg)={pick(0.347, 0.278, 0.213)} v(xdut.xota.vtr)={pick(0.584, 0.770, 0.967)}
 + v(xdut.xota.trm)={pick(0.352, 0.285, 0.221)}
@@ -110,6 +110,16 @@ iinject_cm 0 xdut.xota.cmg dc 0 ac 0
 .nodeset v(xdut.xcomp.q)=0 v(xdut.xcomp.q_b)={vdd} v(xdut.xcomp.lq_p)={vdd} v(xdut.xcomp.lq_n)={vdd}
 + v(xdut.xcomp.xb_p)={vdd} v(xdut.xcomp.xb_n)={vdd} v(xdut.xcomp.di_p)=0 v(xdut.xcomp.di_n)=0
 + v(xdut.xcomp.down)=0 v(xdut.xcomp.up)=0 v(dout)=0
+* The comparator's preamplifier sits at its reset level in the store phase, and its control
+* buffers at the rails. Without these the operating point needs gmin stepping at every run.
+.nodeset v(xdut.xcomp.vref)={pick(0.356, 0.349, 0.334)} v(xdut.xcomp.nbias)={pick(0.410, 0.348, 0.290)}
++ v(xdut.xcomp.g1p)={pick(0.356, 0.349, 0.334)} v(xdut.xcomp.g1n)={pick(0.356, 0.349, 0.334)}
++ v(xdut.xcomp.g2p)={pick(0.356, 0.349, 0.334)} v(xdut.xcomp.g2n)={pick(0.356, 0.349, 0.334)}
++ v(xdut.xcomp.lat_p)={pick(0.356, 0.349, 0.334)} v(xdut.xcomp.lat_n)={pick(0.356, 0.349, 0.334)}
++ v(xdut.xcomp.o1p)={pick(0.256, 0.285, 0.283)} v(xdut.xcomp.o1n)={pick(0.256, 0.285, 0.283)}
++ v(xdut.xcomp.o2p)={pick(0.344, 0.345, 0.326)} v(xdut.xcomp.o2n)={pick(0.344, 0.345, 0.326)}
++ v(xdut.xcomp.sense_b)={vdd} v(xdut.xcomp.store_b)=0 v(xdut.xcomp.strobe_b)={vdd} v(xdut.xcomp.swap_b)={vdd}
++ v(xdut.xcomp.reset)={vdd} v(xdut.xcomp.xsr_q.mid)={vdd} v(xdut.xcomp.xsr_qb.mid)={vdd}
 * The comparator's input gates have their wells on the signal, so its input nodes follow the outputs.
 .nodeset v(xdut.xcomp.pick_p)={0.555 - 0.25 * (1 - 2 * code_span)} v(xdut.xcomp.top_p)={0.555 - 0.25 * (1 - 2 * code_span)}
 + v(xdut.xcomp.pick_n)={0.555 + 0.25 * (1 - 2 * code_span)} v(xdut.xcomp.top_n)={0.555 + 0.25 * (1 - 2 * code_span)}

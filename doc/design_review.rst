@@ -462,3 +462,22 @@ numbered on from R31.
      - Minor
      - To be built from rf_strings and rf_units in the redraw.
      - Reading the generated netlist.
+
+Findings of the crossed operating range
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R36
+     - Slow devices at 1.08 V and 85 C: the CMFB's integrating path saturates and the
+       transfer bows 2.5 LSB.
+     - Serious
+     - Xpci made five fingers of Xpib (25/4 um).
+     - ``transfer_inl``, every corner at -40 and 85 C.

@@ -96,15 +96,19 @@ Xncmz cmz cmz vss vss sg13_lv_nmos w=40u l=2u ng=8 as=12p ad=12p ps=80.6u pd=80.
 * output cmfb amplifier, integrating path
 * It holds the output common mode at vcm at DC, so the sum nodes do not move with the code and the
 * transfer curve does not bow. The proportional path alone left a 1.5 mV common-mode change between
-* codes 0 and 2048, about 2 LSB of INL. This path takes over from it below about 300 kHz, well under
-* the common-mode unity-gain frequency.
+* codes 0 and 2048, about 2 LSB of INL. This path takes over from it below about 400 kHz, well under
+* the common-mode unity-gain frequency of about 3 MHz.
+* Xpci adds 9 to 18 uA to the proportional path's share of the cmz diode current over the whole
+* operating range, the most with slow devices, which at 1.08 V also leave it the least gate drive.
+* It is five fingers of Xpib, so it carries 12.5 uA with ci at cib, and ci stays between 0.45 and
+* 0.85 V, where Xnia and Xpia are in saturation.
 Xnit cit ibias vss vss sg13_lv_nmos w=5u l=4u as=1.5p ad=1.5p ps=10.6u pd=10.6u  $ 5 uA
 Xnia ci cmg cit vss sg13_lv_nmos w=2u l=8u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 Xnib cib vcm cit vss sg13_lv_nmos w=2u l=8u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 Xpib cib cib vdd vdd sg13_lv_pmos w=5u l=4u as=1.5p ad=1.5p ps=10.6u pd=10.6u
 Xpia ci cib vdd vdd sg13_lv_pmos w=5u l=4u as=1.5p ad=1.5p ps=10.6u pd=10.6u
 Xcint ci vss cap_cmim w=57u l=57u  $ about 5 pF
-Xpci cmz ci vdd vdd sg13_lv_pmos w=4u l=2u as=1.2p ad=1.2p ps=8.6u pd=8.6u  $ adds to the cmfb current
+Xpci cmz ci vdd vdd sg13_lv_pmos w=25u l=4u ng=5 as=7.5p ad=7.5p ps=50.6u pd=50.6u  $ adds to the cmfb current
 
 * offset trim reference
 * The reference is one finger of the tail's bias, so the trim current keeps its ratio to the

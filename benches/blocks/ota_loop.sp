@@ -85,9 +85,9 @@ iinjc2 0 xota2.cmg dc 0 ac 0
 .options reltol=1e-4 method=gear
 .control
 op
-print v(op0) v(on0) v(sp0) v(sn0) v(xota0.o1a) v(xota0.o1b) v(xota0.fa) v(xota0.tail) v(xota0.ta) v(xota0.cmz) v(xota0.vr)
-print v(op1) v(on1) v(sp1) v(sn1) v(xota1.o1a) v(xota1.o1b) v(xota1.fa) v(xota1.tail) v(xota1.ta) v(xota1.cmz) v(xota1.vr)
-print v(op2) v(on2) v(sp2) v(sn2) v(xota2.o1a) v(xota2.o1b) v(xota2.fa) v(xota2.tail) v(xota2.ta) v(xota2.cmz) v(xota2.vr)
+print v(op0) v(on0) v(sp0) v(sn0) v(xota0.o1a) v(xota0.o1b) v(xota0.fa) v(xota0.tail) v(xota0.ta) v(xota0.cmz) v(xota0.ci)
+print v(op1) v(on1) v(sp1) v(sn1) v(xota1.o1a) v(xota1.o1b) v(xota1.fa) v(xota1.tail) v(xota1.ta) v(xota1.cmz) v(xota1.ci)
+print v(op2) v(on2) v(sp2) v(sn2) v(xota2.o1a) v(xota2.o1b) v(xota2.fa) v(xota2.tail) v(xota2.ta) v(xota2.cmz) v(xota2.ci)
 print i(vdd)
 * differential loop, voltage then current injection
 alter vinjp0 acmag=1

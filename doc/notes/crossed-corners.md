@@ -12,6 +12,8 @@ outside CI, on the schematic without mismatch, through `benches/blocks/crossed.t
 | tt_passives_bcs | tt | 1.2 V | 27 C | bcs |
 | ss_passives_bcs | ss | 1.08 V | -40 C | bcs |
 | ff_passives_wcs | ff | 1.32 V | 85 C | wcs |
+| ss_low_supply_hot | ss | 1.08 V | 85 C | wcs |
+| ff_high_supply_cold | ff | 1.32 V | -40 C | bcs |
 
 | Crossing | Leg gates cross (V), overlap (ns) | Ladder: largest switch drop, worst leg error | Sub-ladder error at words 0 and 1023 (steps) | OTA trim range (mV), step (uV) | OTA step to 0.5 LSB, stand-in load | Comparator without mismatch: offset after storage, glitch shift, input time constant |
 |---|---|---|---|---|---|---|
@@ -21,9 +23,14 @@ outside CI, on the schematic without mismatch, through `benches/blocks/crossed.t
 | tt_passives_bcs | 0.99, 3.9 | 19.9 uV, 0.0040 LSB | 0.000, -0.006 | -3.67 to +3.66, 14.4 | 0.62 us | 1.4 uV, 2.0 uV, 7.4 ns |
 | ss_passives_bcs | 0.94, 5.6 | 50.4 uV, 0.0035 LSB | 0.000, -0.018 | -2.79 to +2.78, 10.5 | 0.62 us | 3.5 uV, 0.6 uV, 14.2 ns |
 | ff_passives_wcs | 1.05, 3.1 | 11.1 uV, 0.0007 LSB | 0.004, +0.014 | -4.46 to +4.44, 17.9 | 0.55 us | 1.3 uV, 5.8 uV, 8.4 ns |
+| ss_low_supply_hot | 0.91, 5.5 | 34.3 uV, 0.0007 LSB | 0.001, -0.013 | -4.02 to +4.01, 15.4 | 0.54 us | 2.0 uV, 0.6 uV, 12.2 ns |
+| ff_high_supply_cold | 1.07, 2.9 | 12.1 uV, 0.0010 LSB | 0.001, +0.002 | -3.24 to +3.23, 12.9 | 0.58 us | 1.2 uV, 3.9 uV, 6.8 ns |
 
 The decks are `drive_edges` (the make-before-break driver of bits 6 to 11), `ladder_dc`,
-`subladder_dc`, `ota_trim`, `ota_step`, `comp_offset` and `comp_input`. The comparator column
+`subladder_dc`, `ota_trim`, `ota_step`, `comp_offset` and `comp_input`. The last two crossings,
+slow devices hot at the low supply and fast devices cold at the high supply, were added
+later, and their rows come from one run on the blocks as they are now. `ota_loop` and
+`ota_offset` were added to the decks at the same time (`cmfb-integrator-range.md`). The comparator column
 was run again after its input gates were changed (wells on the signal, 16u PMOS), with the
 14-clock comparison, and its time constant is that of the output path from `comp_input`.
 Every trim range holds the own rows' +-2.4 mV, every glitch shift the own row's 12 uV, and the
