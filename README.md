@@ -25,30 +25,32 @@ a correction word for each. In operation the words of the active bits are summed
 
 ## Results
 
-The figures below come from the `.ci/run` of commit f0122fd on a clean clone, which ran
+The figures below come from the `.ci/run` of commit 5f00cac on a clean clone, which ran
 `signoff run` on `signoff/flecal.toml` and `signoff/flecal_ladder.toml` at tt (1.2 V, 27 C),
 slow (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, 85 C). The ladder is drawn, and the
-whole-circuit benches (cal, settle, loop, startup, power) simulate its extraction with the
-other blocks as schematics (extracted). The comparator and OTA block benches are schematic.
-The model rows run the real-number model on block simulations of each instance, with the
-extracted ladder (model). Rows with seeds draw the kit's mismatch at fixed seeds 1, 2 and so
-on, and rows of 40 instances give the worst.
+whole-circuit benches (cal, settle, loop, startup, power, transfer) simulate its extraction
+with the other blocks as schematics (extracted). The comparator and OTA block benches are
+schematic. The model rows run the real-number model on block simulations of each instance,
+with the extracted ladder (model). Rows with seeds draw the kit's mismatch at fixed seeds 1, 2
+and so on, and rows of 40 instances give the worst.
 
 | Figure | Limit | tt | slow | fast | Bench | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| INL after calibration, worst of 40 | 1.0 LSB | 1.35 LSB | 1.36 LSB | 1.35 LSB | model | model | missed, 3 of 40 at each corner |
-| DNL after calibration, worst of 40 | 0.8 LSB | 0.43 LSB | 0.39 LSB | 0.51 LSB | model | model | met |
+| INL after calibration, worst of 40 | 1.0 LSB | 1.35 LSB | 1.36 LSB | 1.35 LSB | model | model | missed, 2, 2 and 3 of 40 |
+| DNL after calibration, worst of 40 | 0.8 LSB | 0.43 LSB | 0.39 LSB | 0.77 LSB | model | model | met |
 | INL before calibration, worst of 40 | printed | 1.78 LSB | 1.85 LSB | 2.15 LSB | model | model | printed |
 | SNDR after calibration, worst of 40 | 70 dB (stretch) | 68.8 dB | 68.7 dB | 68.8 dB | model | model | missed, 3 of 120 |
-| Model against transistors at 16 codes, seeds 1 and 2 | 0.5 LSB | 0.13, 0.12 LSB | 0.19, 0.17 LSB | 0.12, 0.33 LSB | cal | extracted and model | met |
-| Calibrated carry step error, worst of bits 7 to 11, seeds 1 and 2 | 0.5 LSB | 0.084, 0.130 LSB | 0.102, 0.109 LSB | 0.146, 0.133 LSB | cal | extracted | met |
-| Voltage between the summing nodes after the trim, seeds 1 and 2 | +-15 uV | -6.39, -7.75 uV | -8.36, 0.00 uV | -4.58, +1.07 uV | cal | extracted | met (own row) |
-| Full-scale settling to 0.5 LSB, 5 pF per side | 2 us | 1.33 us | 1.35 us | 1.25 us | settle | extracted | met |
+| Model against transistors at 16 codes, seeds 1 and 2 | 0.5 LSB | 0.10, 0.04 LSB | 0.04, 0.08 LSB | 0.05, 0.19 LSB | cal | extracted and model | met |
+| Calibrated carry step error, worst of bits 7 to 11, seeds 1 and 2 | 0.5 LSB | 0.083, 0.128 LSB | 0.107, 0.108 LSB | 0.160, 0.135 LSB | cal | extracted | met |
+| Voltage between the summing nodes after the trim, seeds 1 and 2 | +-15 uV | -6.43, -7.71 uV | -8.36, +0.05 uV | -4.62, +1.10 uV | cal | extracted | met (own row) |
+| Full-scale settling to 0.5 LSB, 5 pF per side | 2 us | 1.33 us | 1.39 us | 1.24 us | settle | extracted | met |
 | Differential phase margin, worst of codes 0, 2048, 4095 | 60 deg | 74.0 deg | 82.7 deg | 65.2 deg | loop | extracted | met |
-| Common-mode phase margin, worst of the three codes | 60 deg | 73.9 deg | 79.1 deg | 68.4 deg | loop | extracted | met |
+| Common-mode phase margin, worst of the three codes | 60 deg | 71.5 deg | 76.4 deg | 66.1 deg | loop | extracted | met |
 | OTA open-loop DC gain, worst of the three codes | 90 dB (plan) | 100.4 dB | 100.8 dB | 94.6 dB | loop | extracted | printed |
-| Start-up from outputs held at vdd and at vss, and after a 100 us ramp | 10 us | 3.58 us | 3.52 us | 3.39 us | startup | extracted | met |
+| Start-up from outputs held at vdd and at vss, and after a 100 us ramp | 10 us | 2.74 us | 2.76 us | 2.53 us | startup | extracted | met |
 | Supply power, comparator running | 1.2 mW | 0.820 mW | | | power | extracted | met |
+| End-point INL at seven codes without mismatch, worse of -40 and 85 C | 1.0 LSB | 0.05 LSB | 0.11 LSB | 0.09 LSB | transfer | extracted | met (own row) |
+| Output common mode less vcm, farthest of the seven codes, at -40 and 85 C | printed | +0.24, +0.84 mV | +1.07, +2.09 mV | -0.14, +0.06 mV | transfer | extracted | printed |
 | Comparator offset after storage, worst of 10 seeds | 100 uV | 18.5 uV | 13.3 uV | 28.7 uV | comp_offset | schematic | met |
 | Comparator offset before storage, worst of 10 seeds | printed | 4066 uV | 4242 uV | 3905 uV | comp_offset | schematic | printed |
 | Comparator threshold shift from a 24 mV, 0.3 us glitch, worst of 10 seeds | 12 uV | 1.93 uV | 0.54 uV | 7.27 uV | comp_offset | schematic | met (own row) |
@@ -59,21 +61,24 @@ on, and rows of 40 instances give the worst.
 | Routing violations of the sequencer | 0 | 0 | | | flow | OpenROAD | met |
 | Setup and hold slack at the slow and fast Liberty corners, 5% derate | 0 ns | | 7.554, 0.312 ns | 9.020, 0.102 ns | flow | OpenROAD | met |
 
-The INL row is missed by the three instances at each corner whose feedback resistors differ
-most. The CMFB holds the output common mode, so unequal Rf move the summing-node voltage, and
-with it every leg current, with the code. Each Rf built from 60 units instead of 15 brings the
-worst of 40 instances at tt to 0.72 LSB with the schematic ladder, and waits for the ladder to
-be drawn again (`doc/notes/model-inl-attempts.md`). The stretch SNDR row is missed by the same
-instances.
+The INL row is missed by the two or three instances at each corner whose feedback resistors
+differ most. The CMFB holds the output common mode, so unequal Rf move the summing-node
+voltage, and with it every leg current, with the code. Each Rf built from 60 units instead of
+15 brings the worst of 40 instances at tt to 0.72 LSB with the schematic ladder, and waits for
+the ladder to be drawn again (`doc/notes/model-inl-attempts.md`). The stretch SNDR row is
+missed by the same instances. The DNL row's 0.77 LSB at fast comes from instance 8, whose
+offset word came out at -4.0 steps, so that its word 11 saturates at 63
+(`doc/notes/model-offset-word-noise.md`).
 
 The sequencer tracks 256 comparisons a search, because each decision sees about 270 uV rms
 of noise at tt (model), and calibration takes 7.41 ms. The drawn ladder has zero DRC errors and
 matches its schematic in LVS (`signoff/flecal_ladder.toml`). Its settling row stays open there
-only because the other blocks are not drawn yet. One `cal` run took 932 to 968 s of ngspice
-time, and the whole `.ci/run` 25.5 minutes of wall time and 139.7 CPU minutes on 8 cores. The
-`.ci/run` of commit e8ccf74, which changed documents, a comment and the way the `seq` bench
-reads its check count, printed the same figures in 20.5 minutes and 122.6 CPU minutes, with
-`cal` runs of 709 to 751 s on a machine with little else running.
+only because the other blocks are not drawn yet. One `cal` run took 1383 to 1447 s of ngspice
+time, and the whole `.ci/run` 39.9 minutes of wall time and 244.3 CPU minutes on an 8-core
+2.0 GHz machine, over the aim of 30 minutes and 150 CPU minutes. The circuit of commit
+dcc9199, before the CMFB change, took 1105 s a `cal` run at tt where that of 5f00cac took 1142
+to 1163 s, four runs side by side on the same machine, so the growth from the 709 to 751 s of
+the `.ci/run` of commit e8ccf74 is not the CMFB change's.
 Rows that are not met, and parts that are not built yet, are listed in `signoff/pending`.
 
 ## Getting started
@@ -232,6 +237,7 @@ cosimulation top, and `cal` fails a run whose strobe edges leave the 250 ns grid
 | loop | deck, one code an operating point | pm_dm_deg, pm_cm_deg, dc_gain_db, unity-gain frequencies |
 | startup | deck | settle_us, from outputs held at vdd and at vss with the supply up, and after a 100 us ramp |
 | power | deck | supply_mw |
+| transfer | deck, one transient, `scripts/transfer.tcl` after it | inl_lsb, output_cm_offset_mv, output_cm_spread_mv, sum_cm_spread_uv, lsb_uv |
 | comp_offset | deck, search | offset_stored_uv, offset_raw_uv, glitch_shift_uv |
 | comp_noise | deck, .noise | noise_uv |
 | ota_trim | deck | trim_low_uv, trim_high_uv |
@@ -239,7 +245,12 @@ cosimulation top, and `cal` fails a run whose strobe edges leave the 250 ns grid
 Own rows hold the OTA's trim residue in `cal` (+-15 uV), the comparator's recovery from a
 24 mV, 0.3 us glitch at the code move (12 uV), the trim range (+-2.4 mV, three sigma of the
 OTA's offset over seeds 1 to 20 of `benches/blocks/ota_offset.sp`) and the calibrated INL of
-instances 1 and 2 at tt (`inl_typical`, 1.0 LSB).
+instances 1 and 2 at tt (`inl_typical`, 1.0 LSB). The own row `transfer_inl` holds the
+end-point INL of the whole circuit without mismatch at codes 0, 1024, 1365, 2048, 2730, 3072
+and 4095 to 1.0 LSB at every corner, each at -40 and at 85 C, so that slow devices are also
+run hot at the low supply. Each code is held for 4 us in one transient from the supply ramp,
+and its level is the mean of the last 0.5 us, because the whole circuit's operating point does
+not converge at every corner.
 
 Four planted faults are patches that signoff applies to a copy: a leg driver's input gate on
 vdd (`power`), a CMFB sense resistor at half its length (`inl_typical`, through the model), a
@@ -250,11 +261,12 @@ The block decks in `benches/blocks/` are for design work (`signoff sim
 benches/blocks/blocks.toml BENCH --corner tt`); `benches/blocks/crossed.toml` runs them at
 crossed corners of devices, supply, temperature and passives, outside CI.
 
-The own tests (`make test`) check the Tcl measurement code of `cal`, of the model bench and of
-the flow, the preparation of the extracted ladder, and the model against parameter files with
-planted errors, with known answers and broken inputs. They check that the ladder netlists are
-what their generator writes, and synthesise the sequencer with Yosys. Two cases of the model
-tests are listed misses, printed with their reason and not counted as failures: with M = 256
-the offset word of their parameter file reads half a step off, which grows into word 11, so
-their expected words 11 are not reached while their INL parts hold. Design notes on failures
-met on the way are in `doc/notes/`, and the review table is `doc/design_review.rst`.
+The own tests (`make test`) check the Tcl measurement code of `cal`, of `transfer`, of the
+model bench and of the flow, the preparation of the extracted ladder, and the model against
+parameter files with planted errors, with known answers and broken inputs. They check that
+the ladder netlists are what their generator writes, and synthesise the sequencer with Yosys.
+Two cases of the model tests are listed misses, printed with their reason and not counted as
+failures: with M = 256 the offset word of their parameter file reads half a step off, which
+grows into word 11, so their expected words 11 are not reached while their INL parts hold.
+Design notes on failures met on the way are in `doc/notes/`, and the review table is
+`doc/design_review.rst`.

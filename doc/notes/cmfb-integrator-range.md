@@ -51,6 +51,13 @@ differential 63.4 deg or more, settling 1.45 us or less, start-up 3.3 us or less
 2 to 4 deg at every crossing, to 64.2 deg at the least (fast). Its differential margin is not
 read, because its stand-in has no lead capacitors across Rf.
 
+The `.ci/run` of commit 5f00cac met every row that was met before. In the model rows the
+sensed common mode now spreads about vcm (-3.8 to +3.6 mV over the 120 instances, against
++0.1 to +8.6 mV), and with it a few decisions and words moved. At fast, instance 8's offset
+word came out at -4.0 steps (-1.5 before), its word 11 saturated at 63, and its DNL rose from
+0.39 to 0.77 LSB, within the row's 0.8 LSB. One `cal` run at tt took 1142 to 1163 s against
+1105 s for the circuit before the change, four runs side by side on the same machine.
+
 ## Found on the way
 
 - The tail sinks of both CMFB pairs, Xncmt and Xnit, run in triode with slow devices (drain at
